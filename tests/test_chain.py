@@ -1,0 +1,316 @@
+"""Tests of bench/post/chain.py, the measurements of the trip, steps and testmode benches."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "bench", "post"))
+import chain  # noqa: E402
+
+VDD = 1.8
+DT = 0.1e-6
+
+
+def write(path, names, rows):
+    with open(path, "w") as fh:
+        fh.write(" ".join(names) + "\n")
+        for row in rows:
+            fh.write(" ".join(f"{v:.9e}" for v in row) + "\n")
+    return str(path)
+
+
+def run(bench, path):
+    proc = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "post", "chain.py"),
+                           bench, path], capture_output=True, text=True)
+    figures = {}
+    for line in proc.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return proc.returncode, figures
+
+
+# ---- trip -------------------------------------------------------------------------------
+
+def trip_table(path, bop, brp, invert=False, edges=False):
+    """The trip bench's field: -4.5 mT, ramp 1.1->2.9, +4.5, ramp -1.1->-2.9; out switches
+    at bop on the way up and at brp on the way down (never if None). edges: the jumps between
+    levels pass through intermediate fields, as the bench's 100 ns edges do."""
+    rows, t, out = [], 0.0, 0.0
+    def add(b):
+        nonlocal t, out
+        if bop is not None and b >= bop and 1.05 <= b <= 2.95:
+            out = VDD
+        if b >= 4.4:
+            out = VDD
+        if brp is not None and b <= brp and -2.95 <= b <= -1.05:
+            out = 0.0
+        if b <= -4.4:
+            out = 0.0
+        rows.append((t, b, VDD - out if invert else out, VDD))
+        t += DT
+    for _ in range(50):
+        add(-4.5)
+    if edges:
+        for b in (-3.5, -2.5, -1.5, -0.5, 0.5):
+            add(b)
+    for k in range(181):
+        add(1.1 + 0.01 * k)
+    if edges:
+        for b in (3.2, 3.8):
+            add(b)
+    for _ in range(50):
+        add(4.5)
+    if edges:
+        for b in (3.5, 2.5, 1.5, 0.5, -0.5):
+            add(b)
+    for k in range(181):
+        add(-1.1 - 0.01 * k)
+    return write(path, ["time", "v(bmt)", "v(out)", "v(vdd)"], rows)
+
+
+def test_trip_known_answer(tmp_path):
+    code, fig = run("trip", trip_table(tmp_path / "t.dat", 2.0, -1.8))
+    assert code == 0
+    assert fig["bop_mt"] == pytest.approx(2.0, abs=0.011)
+    assert fig["brp_mt"] == pytest.approx(-1.8, abs=0.011)
+    assert fig["bsum_mt"] == pytest.approx(0.2, abs=0.022)
+    assert fig["hyst_mt"] == pytest.approx(3.8, abs=0.022)
+
+
+def test_trip_edges_through_the_window(tmp_path):
+    # the jumps between levels cross the ramps' spans: the ramps still start at +-1.1 mT
+    code, fig = run("trip", trip_table(tmp_path / "t.dat", 2.0, -1.8, edges=True))
+    assert code == 0
+    assert fig["bop_mt"] == pytest.approx(2.0, abs=0.011)
+    assert fig["brp_mt"] == pytest.approx(-1.8, abs=0.011)
+
+
+def test_trip_offset_the_other_way(tmp_path):
+    code, fig = run("trip", trip_table(tmp_path / "t.dat", 1.7, -2.2))
+    assert code == 0
+    assert fig["bop_mt"] == pytest.approx(1.7, abs=0.011)
+    assert fig["brp_mt"] == pytest.approx(-2.2, abs=0.011)
+    assert fig["bsum_mt"] == pytest.approx(0.5, abs=0.022)
+
+
+def test_trip_missing_transition_fails_the_row(tmp_path):
+    code, fig = run("trip", trip_table(tmp_path / "t.dat", None, -1.8))
+    assert code == 0
+    assert fig["bop_mt"] == chain.NO_TRIP_MT
+    assert fig["bsum_mt"] == chain.NO_TRIP_MT
+
+
+def test_trip_inverted_output_is_no_trip(tmp_path):
+    # an output of the wrong polarity falls on the way up: no operate point is found
+    code, fig = run("trip", trip_table(tmp_path / "t.dat", 2.0, -2.0, invert=True))
+    assert code == 0
+    assert fig["bop_mt"] == chain.NO_TRIP_MT
+    assert fig["brp_mt"] == -chain.NO_TRIP_MT
+
+
+def test_trip_case_file():
+    code, fig = run("trip", os.path.join(HERE, "cases", "trip_small.dat"))
+    assert code == 0
+    assert fig["bop_mt"] == pytest.approx(2.05, abs=1e-6)
+    assert fig["brp_mt"] == pytest.approx(-1.95, abs=1e-6)
+
+
+@pytest.mark.parametrize("bench", ["trip", "steps", "testmode"])
+def test_missing_file_fails(tmp_path, bench):
+    code, fig = run(bench, str(tmp_path / "none.dat"))
+    assert code != 0 and not fig
+
+
+def test_garbled_files_fail(tmp_path):
+    assert run("trip", os.path.join(HERE, "cases", "garbled.dat"))[0] != 0
+    empty = tmp_path / "e.dat"
+    empty.write_text("")
+    assert run("trip", str(empty))[0] != 0
+    nan = tmp_path / "n.dat"
+    good = open(trip_table(tmp_path / "g.dat", 2.0, -2.0)).read().splitlines()
+    good[20] = good[20].replace(good[20].split()[2], "nan")
+    nan.write_text("\n".join(good) + "\n")
+    assert run("trip", str(nan))[0] != 0
+    short = tmp_path / "s.dat"
+    short.write_text("time v(bmt) v(out)\n0 0 0\n")
+    assert run("trip", str(short))[0] != 0
+
+
+def test_trip_wrong_stimulus_fails(tmp_path):
+    rows = [(k * DT, 0.0, 0.0, VDD) for k in range(100)]
+    path = write(tmp_path / "z.dat", ["time", "v(bmt)", "v(out)", "v(vdd)"], rows)
+    assert run("trip", path)[0] != 0
+
+
+# ---- steps ------------------------------------------------------------------------------
+
+def steps_table(path, delays, start_high=False, glitch_at=None):
+    """Levels -4.5, 0, +4.5, 0, -4.5, 0 of 40 us; out follows the i-th +-4.5 step after
+    delays[i] (None: never). glitch_at: a 1 us pulse on out at that time."""
+    levels = [-4.5, 0.0, 4.5, 0.0, -4.5, 0.0]
+    seg, step = 40e-6, 0.5e-6
+    switch_times, k = [], 0
+    for i, lv in enumerate(levels):
+        if i > 0 and lv != 0.0:
+            if delays[k] is not None:
+                switch_times.append((i * seg + delays[k], VDD if lv > 0 else 0.0))
+            k += 1
+    if start_high:
+        switch_times.append((10e-6, 0.0))  # the first -4.5 level releases it
+    switch_times.sort()
+    rows = []
+    for j in range(int(len(levels) * seg / step)):
+        t = j * step
+        out = VDD if start_high else 0.0
+        for when, val in switch_times:
+            if t >= when:
+                out = val
+        if glitch_at is not None and glitch_at <= t < glitch_at + 1e-6:
+            out = VDD - out
+        rows.append((t, levels[min(int(t / seg), len(levels) - 1)], out, VDD))
+    return write(path, ["time", "v(bmt)", "v(out)", "v(vdd)"], rows)
+
+
+def test_steps_clean_run(tmp_path):
+    code, fig = run("steps", steps_table(tmp_path / "s.dat", [5e-6, 15e-6]))
+    assert code == 0
+    assert fig["step_errors"] == 0
+    assert fig["latency_us"] == pytest.approx(15.0, abs=0.6)
+
+
+def test_steps_start_high_released_by_first_level(tmp_path):
+    code, fig = run("steps", steps_table(tmp_path / "s.dat", [5e-6, 5e-6], start_high=True))
+    assert code == 0
+    assert fig["step_errors"] == 0
+
+
+def test_steps_latency_worst_in_both_orders(tmp_path):
+    a = run("steps", steps_table(tmp_path / "a.dat", [15e-6, 5e-6]))[1]
+    b = run("steps", steps_table(tmp_path / "b.dat", [5e-6, 15e-6]))[1]
+    assert a["latency_us"] == pytest.approx(15.0, abs=0.6)
+    assert b["latency_us"] == pytest.approx(15.0, abs=0.6)
+
+
+def test_steps_late_switch_counts(tmp_path):
+    code, fig = run("steps", steps_table(tmp_path / "s.dat", [25e-6, 5e-6]))
+    assert code == 0
+    assert fig["step_errors"] == 1
+
+
+def test_steps_missing_operate_counts(tmp_path):
+    # a stuck-low output: the +4.5 step never operates it (and -4.5 then has nothing to do)
+    code, fig = run("steps", steps_table(tmp_path / "s.dat", [None, None]))
+    assert code == 0
+    assert fig["step_errors"] >= 1
+    assert fig["latency_us"] == chain.NO_LATENCY_US
+
+
+def test_steps_change_at_zero_counts(tmp_path):
+    code, fig = run("steps", steps_table(tmp_path / "s.dat", [5e-6, 5e-6], glitch_at=60e-6))
+    assert code == 0
+    assert fig["step_errors"] == 2  # one pulse: a change and a change back
+
+
+def test_steps_stuck_high_counts(tmp_path):
+    # out high from the start and never moving: the first level does not release it
+    rows = []
+    levels = [-4.5, 0.0, 4.5, 0.0, -4.5, 0.0]
+    for j in range(480):
+        t = j * 0.5e-6
+        rows.append((t, levels[min(int(t / 40e-6), 5)], VDD, VDD))
+    path = write(tmp_path / "h.dat", ["time", "v(bmt)", "v(out)", "v(vdd)"], rows)
+    code, fig = run("steps", path)
+    assert code == 0
+    assert fig["step_errors"] >= 2  # not low after -4.5, and no release on the -4.5 step
+
+
+def test_steps_unknown_level_fails(tmp_path):
+    rows = [(k * 1e-6, 2.0, 0.0, VDD) for k in range(100)]
+    path = write(tmp_path / "u.dat", ["time", "v(bmt)", "v(out)", "v(vdd)"], rows)
+    assert run("steps", path)[0] != 0
+
+
+# ---- testmode ---------------------------------------------------------------------------
+
+def tm_table(path, bop, trip_code, release_works=True):
+    names = ["time", "v(bmt)", "v(out)", "v(vdd)", "v(test_en)", "v(sign)"] + \
+            [f"v(d{b})" for b in range(6)]
+    rows, t = [], 0.0
+    out = 0.0
+    def add(b, ten, sgn, code, n):
+        nonlocal t, out
+        held = 0
+        for _ in range(n):
+            if ten == 0 and b >= 4.4:
+                out = VDD
+            if ten and sgn and code == 63 and release_works:
+                out = 0.0
+            if ten == 0 and bop is not None and 1.05 <= b <= 2.95 and b >= bop:
+                out = VDD
+            if ten and not sgn and trip_code is not None and code >= trip_code and held >= 2:
+                out = VDD  # two rows after the code arrives, as the chain's latency
+            held += 1
+            bits = [VDD * ((code >> bit) & 1) for bit in range(6)]
+            rows.append((t, b, out, VDD, VDD * ten, VDD * sgn, *bits))
+            t += DT
+    add(4.5, 0, 0, 0, 20)
+    add(0.0, 1, 1, 63, 20)
+    for k in range(181):
+        add(1.1 + 0.01 * k, 0, 0, 0, 1)
+    add(0.0, 1, 1, 63, 20)
+    for code in range(10, 31):
+        add(0.0, 1, 0, code, 4)
+    return write(path, names, rows)
+
+
+def test_testmode_known_answer(tmp_path):
+    code, fig = run("testmode", tm_table(tmp_path / "m.dat", 2.0, 22))
+    assert code == 0
+    assert fig["bop_mag_mt"] == pytest.approx(2.0, abs=0.011)
+    assert fig["trip_code"] == 22
+    assert fig["trip_err_mt"] == pytest.approx(2.15 - 2.0, abs=0.011)
+
+
+def test_testmode_error_sign(tmp_path):
+    code, fig = run("testmode", tm_table(tmp_path / "m.dat", 2.5, 20))
+    assert code == 0
+    assert fig["trip_err_mt"] == pytest.approx(1.95 - 2.5, abs=0.011)
+
+
+def test_testmode_failed_release_fails_the_row(tmp_path):
+    code, fig = run("testmode", tm_table(tmp_path / "m.dat", 2.0, 21, release_works=False))
+    assert code == 0
+    assert fig["release_ok"] == 0
+    assert fig["trip_err_mt"] == chain.NO_TRIP_MT
+
+
+def test_testmode_no_trip_fails_the_row(tmp_path):
+    code, fig = run("testmode", tm_table(tmp_path / "m.dat", 2.0, None))
+    assert code == 0
+    assert fig["trip_err_mt"] == chain.NO_TRIP_MT
+
+
+def test_testmode_wrong_bench_fails(tmp_path):
+    path = trip_table(tmp_path / "t.dat", 2.0, -2.0)
+    assert run("testmode", path)[0] != 0
+
+
+def test_trip_edge_at_ramp_start_is_not_bracketed(tmp_path):
+    # out switches at the very first point of each ramp: no trip point inside the ramp
+    code, fig = run("trip", trip_table(tmp_path / "t.dat", 1.1, -1.1))
+    assert code == 0
+    assert fig["bop_mt"] == chain.NO_TRIP_MT
+    assert fig["brp_mt"] == -chain.NO_TRIP_MT
+
+
+def test_testmode_first_code_trip_is_not_bracketed(tmp_path):
+    code, fig = run("testmode", tm_table(tmp_path / "m.dat", 2.0, 10))
+    assert code == 0
+    assert fig["trip_err_mt"] == chain.NO_TRIP_MT
+    code, fig = run("testmode", tm_table(tmp_path / "n.dat", 1.1, 20))
+    assert code == 0
+    assert fig["bop_mag_mt"] == chain.NO_TRIP_MT
+    assert fig["trip_err_mt"] == chain.NO_TRIP_MT

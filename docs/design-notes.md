@@ -1,0 +1,78 @@
+# Design notes: failures met, with cause and fix
+
+Each entry is a failure met while building shaft-trip, what caused it and what fixed it. Runs
+are `signoff sim signoff/shaft_trip.toml BENCH --corner C` (or a scratch copy of a bench) on the
+schematic, transistors, unless an entry says otherwise. Attempts at a limit that is still missed
+are counted under "Open limits" at the end.
+
+## First cut of the whole chain
+
+1. **PMOS threshold leaves no room for cascodes and low-CM pairs.** A pfet_01v8 (W 4, L 1 um)
+   needs |V_GS| = 1.15 V for 1 uA/um at typical and more than 1.2 V at slow_cold (nfet_01v8
+   0.65 / 0.71 V; pfet_01v8_lvt 0.62 / 0.81 V), measured with a DC sweep at the three corners.
+   The first bias_plate (pfet_01v8 W 8 L 2) sat in triode with V_SG = 1.31 V and gave 96.3 uA
+   instead of 100 uA; at slow_cold its cascode gate would have needed a negative voltage.
+   Fix: bias_plate mirrors and the spinning switches' PMOS halves are pfet_01v8_lvt; I_p is
+   100.9 / 101.1 / 102.0 uA at typical / slow_cold / fast_hot and moves 0.34 / 0.19 / 0.53 %
+   for a plate voltage of 0.3 to 0.9 V (scratch bench of bias_plate alone).
+2. **Start-up pull-up over the model's length bin.** An always-on pull-up of L = 40 um failed in
+   ngspice (pfet_01v8 has no bin above L = 20 um). Fix: two 0.42/20 devices in series.
+3. **Constant-gm constant moved with supply.** c = gm R_B moved 2.5 % over the supply range
+   through the NMOS mirror's gds at L = 2 um. Fix: L = 8 um, +-1 %.
+4. **Amplifier noise 7.94 nV/rtHz** with an L = 1 um input pair, 36 % of it 1/f at 50 kHz. Fix:
+   every PMOS of ina at L = 2 um (6.80 nV/rtHz at typical).
+5. **Gain 11 % low at slow_cold** (c and a squeezed stage-1 tail). After fixes 3 and 4 it was
+   4.6 % low; R_L2 then centres the gain across corners: 61.1 / 58.3 / 59.4 (bench ina).
+6. **Start-up bench failed a good cell.** The trapezoidal rule left a ringing displacement
+   current in the supply meter (8.59 against 8.05 uA). Fix: `.option method=gear` in the bench.
+7. **Benches printed stray figures.** `.meas` lines print `name = value`, which signoff takes as
+   figures. Fix: figures from vectors in `.control`, or `.meas` output sent to /dev/null.
+8. **DAC LSB 4.8 % high.** R_inj's effective width in the kit's model is 1.944 um for w = 2, and
+   a 10 MOhm source impedance on the reference took 1 %. Fix: l = 40 um, 100 MOhm on IREF
+   (LSB 3.131 uV at typical, +1 %).
+9. **DAC leakage at fast_hot.** Minimum-length logic, pull-downs and steering switches leaked
+   ~0.1 uA each at ff 120 C: 2 uA off-state current and a 2.6 % low LSB (leaks stole from the
+   50 nA lines and shunted R_inj with ~30 kOhm). Fix: logic at L = 0.5 um, switches at
+   L >= 1 um; off-state leakage into the four injection nodes 3.4 nA at fast_hot, ~1 pA
+   differential.
+10. **DAC enable took 0.4 ms** when every bias line shut down with test_en = 0 (50 nA references
+    slewing 10-30 pF lines). Fix: the bias stays on and only the cascode lines switch: enable
+    within 1 % in ~80 us (see open limits).
+11. **DAC operating point wrong after that change** (a node at vdd, a mV kick at enable): the
+    references' cascodes shared the switched cascode line. Fix: separate always-on cascode
+    nodes for the references, transmission gates to the cells' lines.
+12. **Kit FETs are subcircuits.** Instances named `m...` were wrong. Fix: `x...` instances.
+13. **A subcircuit parameter named `ln`** clashed with ngspice's log function (fatal
+    "Formula() error" in the whole chain). Fix: renamed.
+14. **Latch decision 78 ns at slow_cold** (limit 50 ns) with 16/1 and 4/1 um cross-coupled
+    pairs. Fix: 8/0.5 and 2/0.5 um: 34 ns.
+15. **Latch offset 0.85-0.92 mV sigma** with a W/L = 50 input pair (100/2 um gave 0.85 mV). Fix: W/L = 200 at
+    the same 200 um2 (higher gm/I during integration): 0.64 mV over 20 samples at slow_cold.
+16. **First delay line.** One RC and a Schmitt trigger gave thresholds of 1.09 and 0.52 V at
+    typical (narrow-PMOS threshold), so the two phases' delays were 183 and 238 ns. Fix: two
+    identical rising-edge RC cells (one on clk, one on clkb) into a NOR latch: 141.4 ns both.
+17. **Clamp lead cut to 0.07 ns** when the clamp was taken from a detector's first stage, which
+    also loaded one cell only. Fix: clamp from the phase latch's output (clamp = ph90 and q0b).
+18. **Spurious state changes in the whole chain (solver).** The first `trip` run at typical
+    printed B_RP = -1.24 mT and b_sum 0.67 mT, with out falling and rising again ~200 ns after a
+    strobe, where no decision is taken (block files were still being edited during that run,
+    so it is not a clean record). The first whole `signoff run` then showed the same thing
+    plainly: `steps` at fast_hot and 31 of 36 finished mismatch samples at slow_cold counted
+    2-8 errors, with out set high 147 ns after the strobe, at the moment the phases switch.
+    Probed in mismatch sample 12 at slow_cold: within one 3 ns time step across the ph0 edge,
+    the regenerated StrongARM (oa = 1.618 V held by its cross-coupled pair, ob = 0) flipped,
+    while its inputs moved by 10-16 mV of common mode. The same sample with `method=gear`, or
+    with a 5 ns step limit, has no flip. Cause: the trapezoidal rule with 100 ns steps across
+    the clock edges (a solver artefact, not a circuit one). Fix: `method=gear` in the benches'
+    common fixture (bench/fixture.spice). A clean rerun of the trip deck (trapezoidal, 100 ns
+    and 20 ns step limits alike) gave B_OP = 1.912, B_RP = -2.137 mT at typical.
+19. **The latch's reset disturbed the clamp's sample.** With strobe = NOT clk the StrongARM
+    reset at clk's rise, T_d (120-190 ns) before the clamp opened. Probed at fast_hot (steps,
+    first 50 us): the reset kicked the floating demodulator nodes a/b and, through C1/C2, the
+    amplifier's outputs by about -0.7 V (the 200 um2 input pair's channel charge and the
+    drains xa/xb falling from vdd to vss); the threshold network (30 kOhm common-mode
+    resistor, ~300 ns) had not recovered when the clamp opened, so evaluation started 60 mV
+    low in common mode and off in difference. Fix: strobe = NOR(clk, ph0b) in clkgen, a pulse
+    from clk's fall to ph0's fall (T_d): the decision (<= 34 ns at slow_cold) is taken, the SR
+    latch holds it, and the reset comes as the clamp closes, with the whole clamp phase to
+    settle. steps after the change: 0 errors at typical and slow_cold.

@@ -1,0 +1,20 @@
+# Review table
+
+The design review of the plan found R1-R10 (faults in the plan and their fixes); a second
+reading of the plan found two more cases, entered in doc/design_review.rst (S1, S2). Each row
+names the run or test that shows the fix, or the part still to come that will. Figures are
+transistor-level, schematic (no layout exists yet), from the runs named; RUNS at the end says
+which commit and command made them.
+
+| id | fix in the design | shown by | status |
+|---|---|---|---|
+| R1 | Floating injection: per side a source and a matched sink of the code current across R_inj (spice/tdac.spice, spice/inject.spice); R_inj = 1 kOhm res_generic_po a side. The chop swaps which end of R_inj each current enters, so a source-sink imbalance reaches the plate the same way in both chop states and the spinning cancels it. | `testmode` at typical with the plate at 0.73x and 1.27x resistance (`--at rplate=0.73,1.27`): trip_err_mt TRIP_R1. The `dac` bench is loaded by the spin matrix, the plate model and the amplifier's input (bias_plate reference, spin, hall_plate, ina, bias_cgm). | R1_STATUS |
+| R2 | The DAC is chopped by the delayed phase ph0/ph0b from clkgen, the same edge as the spinning matrix (spice/hall_afe.spice: xdac ... ph0 ph0b). | `testmode` at typical: trip_err_mt TRIP_TYP (row test_trip). | R2_STATUS |
+| R3 | Bipolar DAC: sign inverts the chop; the testmode bench starts with out high (+4.5 mT, test mode off), then releases it with sign = 1 at code 63 for two periods, and again before the DAC ramp. | `testmode` at typical prints start_high = 1 and release_ok = 1 (bench/post/chain.py refuses the trip figure otherwise: tests in tests/test_chain.py). The sequencer's re-entry case waits for rtl/seq.sv (not built). | R3_STATUS |
+| R4 | The SR latch behind the StrongARM is the state (spice/latch.spice): out changes within ns of the deciding strobe. Steps land 250 ns after CLK rises, just after the clamp opens. step_errors counts a switch later than 20 us, a missing or wrong-way switch and any change at 0 mT. | `steps` at typical: step_errors STEPS_TYP, latency_us LAT_TYP; at slow_cold: step_errors STEPS_SC, latency_us LAT_SC. | R4_STATUS |
+| R5 | Amplifier noise <= 7 nV/rtHz; -3 dB bandwidth 230-300 kHz set by an explicit capacitor (2 x 22 pF MIM across the first-stage outputs). | `ina` bench: INA_TABLE | R5_STATUS |
+| R6 | Gain A = 60 +-5 % at every corner as a resistor ratio through the constant-gm bias (every amplifier PMOS is a copy of the bias cell's unit device). | `ina` bench gain: GAIN_LINE; `trip` b_op at every corner: BOP_LINE. | R6_STATUS |
+| R7 | The start-up twin runs from a constant supply and starts from `.ic`; settle_us = 1000 unless the twin's current is 4-16 uA. | planted fault tests/faults/no_startup.patch (start-up devices removed) must fail row startup: FAULT_LINE. Clean: STARTUP_LINE. | R7_STATUS |
+| R8 | Latch input pair 200 um2 a device (200/1 um): offset sigma 0.64 mV over 20 samples at slow_cold (scratch offset-ramp bench while sizing; not a committed bench). | The latch offset bench over mismatch samples belongs to the model's block benches (model/, not built); row model_bsum_mismatch waits for it. | open: model not built |
+| R9 | Trip read at code - 0.5 LSB (bench/post/chain.py, tests); the dac bench prints INL over codes 10-30. | `dac` at typical: inl_mid_lsb INL_MID; `testmode` at typical: trip_err_mt TRIP_TYP. | R9_STATUS |
+| R10 | Narrow ramps (+1.1..+2.9 and -1.1..-2.9 mT, 0.025 mT a period) in trip and testmode; 4 periods a level in steps. | CI wall time CI_TIME (README); each bench's run time: BENCH_TIMES | R10_STATUS |
