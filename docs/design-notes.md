@@ -76,3 +76,14 @@ are counted under "Open limits" at the end.
     from clk's fall to ph0's fall (T_d): the decision (<= 34 ns at slow_cold) is taken, the SR
     latch holds it, and the reset comes as the clamp closes, with the whole clamp phase to
     settle. steps after the change: 0 errors at typical and slow_cold.
+20. **Open: the chain fails hot (fast_hot, and typical at 120 C).** After fix 19, steps at
+    fast_hot still counts 3 errors (out set at 0 mT and held). Probed (steps, fast_hot, 60 us):
+    with V(a)-V(b) = -6.6 mV before the strobe (state low, 0 mT, as designed), the strobe's rise
+    lifts a and b by ~0.17 V within 1.3 ns as the StrongARM's tail rises under the 200 um2
+    input pair, and the differential part of that kick cancels the input and overshoots
+    (+4.6 mV 1 ns later): the latch decides high. On the ns scale a/b are not 10 pF nodes: C1
+    and C2 lead to the amplifier's outputs, which have ~0.16 pF to ground and 21 kOhm loads,
+    so a/b see ~0.65 pF. Cold and typical the kick is smaller than the input. Not attempted
+    yet (corners come next): a latch with a smaller kick (tail and drains held near their
+    evaluation levels in reset, or a preamplifier ahead of a smaller StrongARM) or a stiffer
+    amplifier output at high frequency. Listed as `kickback` in signoff/pending.
