@@ -41,7 +41,37 @@ met), the review table and later the datasheet.
 
 ## Results
 
-RESULTS_TABLE
+Figures of run CI-1: `bash .ci/run` (`signoff run signoff/shaft_trip.toml`, whole) on a clean
+clone of commit 510da7d, on this 8-core machine, 2026-12-22; CI wall time 1732 s (29 min).
+Every figure is transistor level, schematic with estimated wire loads (no layout is drawn
+yet; source "schematic"); no model figure exists yet. Verdict of that run: SIGNOFF OPEN (every
+failure stands in signoff/pending). Columns are the locked corners.
+
+| row | limit | typical | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| b_op (mT) | 1.2 .. 2.8 | 1.937 | 2.787 | no transition (99) | open: fails hot |
+| b_rp (mT) | -2.8 .. -1.2 | -2.062 | -2.037 | no transition (-99) | open: fails hot |
+| b_sum (mT) | <= 0.3 | 0.125 | 0.750 | 99 | open |
+| function_typical (errors) | 0 | 0 (latency 4.77 us) | | | met |
+| function (errors) | 0 | 0 | 0 (latency 14.79 us) | 3 | open: fails hot |
+| function_mismatch (errors, 40 samples) | 0 | | 0 in all 40 | | met |
+| test_trip (mT) | -0.5 .. 0.5 | +0.013 | -0.337 | 99 (not bracketed) | open: fails hot |
+| dac_dnl / dac_inl (LSB) | 0.5 / 1 | 0.00027 / 0.00018 | | | met |
+| dac_dnl_mismatch / dac_inl_mismatch (LSB, 40 samples) | 0.5 / 1 | worst 0.176 / 0.091 | | | met |
+| supply_current (uA) | <= 410 | 320.1 | | | met |
+| startup (us; 1 us / 1 ms ramp) | <= 20 | 1.83 / 0 | 2.91 / 0 | 1.40 / 0 | met |
+| model_bsum_mismatch, model_agree | | not built | | | open: model |
+| logic_bench, logic_reset, slack_slow, slack_fast, route_violations | | not built | | | open: sequencer |
+| noise (stretch, mT rms) | <= 0.25 | not built | | | stretch: needs the model |
+| bop_temperature (stretch, mT; -40 / 27 / 120 C) | 1.7 .. 2.3 | 2.337 / 1.937 / 99 | | | stretch: missed cold and hot |
+
+The planted fault (tests/faults/no_startup.patch, start-up devices removed) is caught: row
+startup reads 1000 us at all three corners and both ramps. Block benches that no row reads
+(`signoff sim signoff/shaft_trip.toml ina latch clkgen --corner typical,slow_cold,fast_hot`,
+same blocks): amplifier gain 61.08 / 58.31 / 59.40, -3 dB 245 / 201 / 304 kHz (clamp phase),
+input noise 6.80 / 6.26 / 7.60 nV/rtHz at 50 kHz, 185 / 126 / 260 uA with its bias; latch
+decision with 0.1 mV 14.2 / 34.0 / 8.6 ns; T_d 141 / 193 / 121 ns. What fails and why:
+docs/design-notes.md (entries 19, 20) and signoff/pending; the review table is docs/review.md.
 
 ## The two commands
 
