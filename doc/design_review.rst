@@ -14,13 +14,22 @@ S1. The start-up row could pass a cell that never starts
 like the cell, and with a broken start-up both stay off: their currents agree within 2 %,
 settle_us reads 0 and the row passes.
 
-*Held for the plan:* yes. The plan did not say where the twin's supply comes from.
+*Held for the plan:* yes, in its design; the dead twin is real. The plan did not say where
+the twin's supply comes from. Simulated at typical (scratch copy of bench/startup.spice with
+the twin's supply ramped like the cell's, the 4-16 uA check taken out, and
+tests/faults/no_startup.patch applied): the twin is dead too (-0.009 uA at the 1 us ramp,
+-0.0006 uA at 1 ms, against 4e-5 and 2e-5 uA in the cell). That run still printed
+settle_us = 1000, but only because the relative error of two leakage-level currents exceeds
+2 %: a catch by the noise of dead cells, not by the bench's design.
 
 *Now.* ``bench/startup.spice`` powers the twin from a constant supply at the corner's vdd from
 t = 0, starts it at its operating point by ``.ic``, and prints settle_us = 1000 unless the
 twin's bias current lies within 4-16 uA (0.5x-2x the 8 uA design current), so a dead twin
 cannot pass. The planted fault ``tests/faults/no_startup.patch`` (the start-up devices
-removed) must fail row ``startup``: it is a ``[[fault]]`` of ``signoff/shaft_trip.toml``.
+removed) must fail row ``startup``: it is a ``[[fault]]`` of ``signoff/shaft_trip.toml``, and
+the project's own row ``startup_twin`` holds the twin's current to 4-16 uA in every run. With
+the fault, the bench as built reads settle_us = 1000 with the twin at 7.78 uA (typical, both
+ramps).
 
 S2. The steps bench could pass without the output ever operating
 ----------------------------------------------------------------
@@ -37,4 +46,6 @@ first level, a missing transition after a +-4.5 mT step, a first transition in t
 direction, one later than 20 us after the step, any further transition in a level, and any
 change at 0 mT; latency_us reads 1000 when a switch never comes. Tests in
 ``tests/test_chain.py`` cover a stuck-low and a stuck-high output, a late switch, a glitch at
-0 mT and a start from the high state.
+0 mT and a start from the high state. The project's own rows ``steps_operate`` (every corner)
+and ``steps_operate_mismatch`` (40 samples at slow_cold) hold latency_us, which reads 1000 when
+a switch never comes, to 20 us.

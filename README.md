@@ -45,7 +45,9 @@ Figures of run CI-1: `bash .ci/run` (`signoff run signoff/shaft_trip.toml`, whol
 clone of commit 510da7d, on this 8-core machine, 2026-12-22; CI wall time 1732 s (29 min).
 Every figure is transistor level, schematic with estimated wire loads (no layout is drawn
 yet; source "schematic"); no model figure exists yet. Verdict of that run: SIGNOFF OPEN (every
-failure stands in signoff/pending). Columns are the locked corners.
+failure stands in signoff/pending). Columns are the locked corners. The own rows (second
+reading of the plan, doc/design_review.rst) were added after that run; their figures are the
+same runs' printed startup.twin_ua and steps.latency_us.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -60,6 +62,9 @@ failure stands in signoff/pending). Columns are the locked corners.
 | dac_dnl_mismatch / dac_inl_mismatch (LSB, 40 samples) | 0.5 / 1 | worst 0.176 / 0.091 | | | met |
 | supply_current (uA) | <= 410 | 320.1 | | | met |
 | startup (us; 1 us / 1 ms ramp) | <= 20 | 1.83 / 0 | 2.91 / 0 | 1.40 / 0 | met |
+| own row startup_twin (uA; 1 us / 1 ms ramp) | 4 .. 16 | 8.05 / 8.05 | 5.60 / 5.60 | 11.25 / 11.25 | met |
+| own row steps_operate (us) | <= 20 | 4.77 | 14.79 | 1000 (no switch) | open: fails hot |
+| own row steps_operate_mismatch (us, 40 samples) | <= 20 | | <= 14.79 | | met |
 | model_bsum_mismatch, model_agree | | not built | | | open: model |
 | logic_bench, logic_reset, slack_slow, slack_fast, route_violations | | not built | | | open: sequencer |
 | noise (stretch, mT rms) | <= 0.25 | not built | | | stretch: needs the model |
