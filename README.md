@@ -37,7 +37,15 @@ One block a file in `spice/` (hand-written subcircuits, a reason beside each dev
 plate: 310 V/AT, 2.5 mV offset, 800 ppm/K, 5 kOhm). `bench/post/` holds the project's own
 measurements (trip points, step errors, test-mode trip, DAC linearity), tested in `tests/`.
 `sizing/gmid.py` sweeps gm/ID tables from the kit. `docs/` holds the design notes (failures
-met), the review table and later the datasheet.
+met) and the review table of R1-R10 (later the datasheet); `doc/design_review.rst` holds the
+cases of a second reading of the plan.
+
+Ports follow the plan's table but for three choices: bias_plate also gives ith and idac (the
+threshold current and the DAC reference are IREF mirrors made beside the plate current);
+inject is the two R_inj alone (`vss inp_plate inn_plate inp inn`); tdac's four outputs are the
+four injection nodes (`inp inp_plate inn inn_plate`), since the chop steers each current
+between the two ends of R_inj. The strobe is a pulse from CLK's fall to ph0's fall (T_d), so
+the latch resets as the clamp closes (docs/design-notes.md, entry 19).
 
 ## Results
 
@@ -45,9 +53,10 @@ Figures of run CI-1: `bash .ci/run` (`signoff run signoff/shaft_trip.toml`, whol
 clone of commit 510da7d, on this 8-core machine, 2026-12-22; CI wall time 1732 s (29 min).
 Every figure is transistor level, schematic with estimated wire loads (no layout is drawn
 yet; source "schematic"); no model figure exists yet. Verdict of that run: SIGNOFF OPEN (every
-failure stands in signoff/pending). Columns are the locked corners. The own rows (second
-reading of the plan, doc/design_review.rst) were added after that run; their figures are the
-same runs' printed startup.twin_ua and steps.latency_us.
+failure stands in signoff/pending). Run CI-2, the same command on a clean clone of commit
+3d238a5 (which adds the project's own rows for the second reading of the plan,
+doc/design_review.rst), gave the same figures in every row below, the own rows' figures, and
+SIGNOFF OPEN in 1758 s. Columns are the locked corners.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|

@@ -87,3 +87,14 @@ are counted under "Open limits" at the end.
     yet (corners come next): a latch with a smaller kick (tail and drains held near their
     evaluation levels in reset, or a preamplifier ahead of a smaller StrongARM) or a stiffer
     amplifier output at high frequency. Listed as `kickback` in signoff/pending.
+
+## Open limits and attempts
+
+Attempts are counted from the first whole run (run CI-1, commit 510da7d); three recorded
+attempts that fail put a row to the out-of-reach test.
+
+| limit | best figure (run CI-1, schematic) | attempts | note |
+|---|---|---|---|
+| chain hot: b_op, b_rp, function, test_trip, steps_operate at fast_hot (and typical at 120 C, stretch) | no transition | 1 (entry 19: the strobe moved to a pulse; it fixed the clamp's sample but not the hot decision) | entry 20: the latch's kickback |
+| b_sum at slow_cold | 0.750 mT (limit 0.3; typical 0.125) | 0 | grows when cold (0.50 mT at typical process, -40 C); not traced yet |
+| ina budgets (linearity, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row |
