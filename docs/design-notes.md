@@ -90,8 +90,9 @@ are counted under "Open limits" at the end.
 
 ## Open limits and attempts
 
-Attempts are counted from the first whole run (run CI-1, commit 510da7d); three recorded
-attempts that fail put a row to the out-of-reach test.
+Attempts are counted from the first whole run that missed the limit (the first `signoff run`
+on the work tree, before commit 932c8bc; entry 18 is that run); three recorded attempts that
+fail put a row to the out-of-reach test. The best figures are run CI-1's (commit 510da7d).
 
 | limit | best figure (run CI-1, schematic) | attempts | note |
 |---|---|---|---|

@@ -3,9 +3,9 @@
 The design review of the plan found R1-R10 (faults in the plan and their fixes); a second
 reading of the plan found two more cases, entered in doc/design_review.rst (S1, S2). Each row
 names the run or test that shows the fix, or the part still to come that will. Figures are
-transistor-level, schematic (no layout exists yet). "Run CI-1" is `bash .ci/run` on a clean clone
-of commit 510da7d (README; run CI-2 on 3d238a5 repeated every figure); the testmode runs at 0.73x/1.27x plate resistance are
-`signoff sim signoff/shaft_trip.toml testmode --corner typical --at rplate=0.73,1.27` on the
+transistor-level, schematic (no layout exists yet). "Run CI-1" is `bash .ci/run` on a clean
+clone of commit 510da7d (README; run CI-2 on 3d238a5 repeated every figure); the testmode runs
+at 0.73x/1.27x plate resistance are `signoff sim signoff/shaft_trip.toml testmode --corner typical --at rplate=0.73,1.27` on the
 same blocks; the ina figures are `signoff sim signoff/shaft_trip.toml ina --corner
 typical,slow_cold,fast_hot` on the same blocks.
 
