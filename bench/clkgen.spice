@@ -1,21 +1,10 @@
 clkgen block bench: T_d, non-overlap, strobe delay and clamp lead
-* The bench drives clk/clkb (100 kHz, complementary, 5 ns edges) through 1 kOhm each.
-* clk rises at 1, 11, 21 us and falls at 6, 16 us; figures come from the second period.
-* Loads (gate capacitance of the devices that the outputs drive, channels at mid-signal):
-*   ph0, ph90:   4 spinning-matrix NMOS 4/0.15 um and the DAC's steering NMOS (12/0.5 um in all)
-*   ph0b, ph90b: 4 spinning-matrix PMOS 4/0.15 um and the DAC's steering PMOS (12/0.5 um)
-*   clamp, clampb: two clamp switches (NMOS / PMOS 4/0.15 um)
-*   strobe: the latch (own supply, inputs at 0.3 V +- 0.5 mV)
-* Figures (all at vdd/2 crossings):
-*   td_ns = clk rising to ph0 rising; td90_ns = clk falling to ph90 rising
-*   nonoverlap_ns = min(ph90 rising - ph0 falling, ph0 rising - ph90 falling)
-*   strobe_delay_ns = clk falling to strobe rising
-*   clamp_lead_ns = ph90 falling - clamp falling (>= 0: the clamp opens first)
-*   idd_ua = clkgen's mean supply current over two whole periods (1-21 us)
 .include ../spice/clkgen.spice
 .include ../spice/latch.spice
 
 vdd vdd 0 {vdd}
+
+* clock, 5 ns edges through 1 kOhm, rising at 1, 11 and 21 us
 vclk clks 0 pulse(0 {vdd} 1u 5n 5n 4.995u 10u)
 vclkb clkbs 0 pulse({vdd} 0 1u 5n 5n 4.995u 10u)
 rclk clks clk 1k
@@ -23,7 +12,7 @@ rclkb clkbs clkb 1k
 
 xdut vdd 0 clk clkb ph0 ph0b ph90 ph90b clamp clampb strobe clkgen
 
-* switch channels sit at the signal level (~0.6 V for the matrix, 0.3 V for the clamp)
+* switch gates as loads, channels at the signal level
 vsig sig 0 0.6
 vcl cl 0 0.3
 * ph0 / ph0b loads
@@ -53,15 +42,17 @@ xlc1 cl clamp cl 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xlc2 cl clamp cl 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlcb1 cl clampb cl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlcb2 cl clampb cl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* strobe load: the latch on its own supply
+* strobe load, the latch on its own supply
 vddl vddl 0 {vdd}
 vla la 0 0.3005
 vlb lb 0 0.2995
-xlat vddl 0 la lb strobe q qb latch
+xlat vddl 0 la lb strobe vddl q qb latch
 
 .save v(vdd) v(clk) v(ph0) v(ph90) v(clamp) v(strobe) v(ph0b) v(ph90b) v(clampb) i(vdd)
 .control
 tran 0.1n 22u
+
+* crossings at vdd/2 in the second period
 let vh = v(vdd)[0]/2
 meas tran tck_r when v(clk)=$&vh rise=2 > /dev/null
 meas tran tck_f when v(clk)=$&vh fall=2 > /dev/null
@@ -72,6 +63,7 @@ meas tran t9_f when v(ph90)=$&vh fall=2 > /dev/null
 meas tran tcl_f when v(clamp)=$&vh fall=2 > /dev/null
 meas tran tst_r when v(strobe)=$&vh rise=2 > /dev/null
 meas tran iavg avg i(vdd) from=1u to=21u > /dev/null
+
 let td = 1e9*(t0_r - tck_r)
 let td90 = 1e9*(t9_r - tck_f)
 let g1 = 1e9*(t9_r - t0_f)

@@ -1,21 +1,4 @@
 * dac: test DAC linearity bench (shaft-trip), tdac + inject loaded as the chain loads them
-*
-* Bench for rows dac_dnl, dac_inl (typical) and dac_dnl_mismatch, dac_inl_mismatch.
-* tdac's reference is bias_plate's idac output (the bench sinks IREF = 10 uA out of iref through
-* a real source impedance); bias_plate's iplate biases the bench Hall plate (B = 0) through the
-* spinning matrix, whose sense outputs are inp_plate/inn_plate, as in the chain. The amplifier
-* (spice/ina.spice, biased by spice/bias_cgm.spice) loads inp/inn as in the chain.
-* For each of the 64 codes, two DC operating points: ph0 = 1 and ph0 = 0 (the spinning matrix
-* follows ph0, as in the chain: ph90 = ph0b). The half difference of V(inp) - V(inn) between them
-* is the injected voltage; the plate offset (equal in both phases) and any DAC-independent
-* offset cancel. The deck writes "code microvolts" lines to dac_codes.txt in its run folder;
-* bench/post/dac_linearity.py computes DNL/INL from them.
-* Printed here: idd_on_ua, idd_off_ua (tdac's own vdd current, test_en = 1 at code 63, and
-* test_en = 0; the 10 uA reference that bias_plate sources into iref_dac comes on top), ileak_off_pa (sum of |current| of tdac into its four outputs with test_en = 0),
-* plate_share_pct (part of the injected voltage that appears across the plate at code 20).
-* Numerical precision: 1 LSB is 3.1 uV on ~0.3 V nodes, so the tolerances are tight and code 21
-* is solved again at the end (its change is reported as a plain line, never as a figure).
-
 .include ../spice/tdac.spice
 .include ../spice/inject.spice
 .include ../spice/bias_plate.spice
@@ -24,26 +7,28 @@
 .include ../spice/ina.spice
 .include models/hall_plate.spice
 
-.options reltol=1e-7 vntol=1e-12 abstol=1e-16 itl1=500
+* tight tolerances because 1 LSB is 3.1 uV on ~0.3 V nodes; at these every point ends in gmin
+* stepping, so noopiter goes there at once (half the run time, the same codes within 0.1 nV)
+.options reltol=1e-7 vntol=1e-12 abstol=1e-16 itl1=500 noopiter
 
-* supplies: the DAC's own vdd is measured apart from the rest of the bench
+* supplies, the DAC's own apart
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 
-* IREF: 10 uA sunk out of bias_plate's iref, real source impedance (100 MOhm, 1 pF)
+* IREF 10 uA through 100 MOhm and 1 pF
 IREF iref 0 10u
 RIREF iref 0 100meg
 CIREF iref 0 1p
 XBP vddb 0 iref iplate ith idac bias_plate
-* ith would feed demod's threshold network: bench stand-in, 30 kOhm to ground (~0.3 V)
+* stand-in for the threshold network, ~0.3 V
 RITH ith 0 30k
 
-* spinning matrix and bench Hall plate at B = 0
+* spinning matrix and plate at 0 mT, ph90 = ph0b
 XSP vddb 0 ph0 ph0b ph0b ph0 iplate pa pb pc pd inp_plate inn_plate spin
 XPL pa pb pc pd bmt hall_plate
 VBMT bmt 0 0
 
-* the DAC under test, with ammeters (0 V) on its four outputs
+* DAC under test, ammeters on its outputs
 XDAC vdd 0 idac ten sgn ph0 ph0b d5 d4 d3 d2 d1 d0 dinp dinpp dinn dinnp tdac
 VMP dinp inp 0
 VMPP dinpp inp_plate 0
@@ -51,7 +36,7 @@ VMN dinn inn 0
 VMNP dinnp inn_plate 0
 XINJ 0 inp_plate inn_plate inp inn inject
 
-* the amplifier's input pair loads inp/inn; its outputs drive the demodulator's 10 pF
+* amplifier and demodulator load
 XCGM vddb 0 vbn vbp bias_cgm
 XINA vddb 0 inp inn outp outn vbp ina
 XC1 da outp sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
@@ -59,7 +44,7 @@ XC2 db outn sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 RDA da 0 30k
 RDB db 0 30k
 
-* digital inputs from 0/vdd sources through 1 kOhm
+* digital inputs through 1 kOhm
 VTEN tens 0 {vdd}
 RTEN tens ten 1k
 VSGN sgns 0 0
@@ -68,17 +53,19 @@ VPH0 ph0s 0 {vdd}
 RPH0 ph0s ph0 1k
 VPH0B ph0bs 0 0
 RPH0B ph0bs ph0b 1k
-VD5 d5s 0 0
+* the code as a voltage: a dc sweep steps it and each bit follows through a B-source
+VCODE code 0 0
+BD5 d5s 0 v = {vdd}*(floor(v(code)/32 + 1e-6) - 2*floor(v(code)/64 + 1e-6))
+BD4 d4s 0 v = {vdd}*(floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
+BD3 d3s 0 v = {vdd}*(floor(v(code)/8 + 1e-6) - 2*floor(v(code)/16 + 1e-6))
+BD2 d2s 0 v = {vdd}*(floor(v(code)/4 + 1e-6) - 2*floor(v(code)/8 + 1e-6))
+BD1 d1s 0 v = {vdd}*(floor(v(code)/2 + 1e-6) - 2*floor(v(code)/4 + 1e-6))
+BD0 d0s 0 v = {vdd}*(floor(v(code) + 1e-6) - 2*floor(v(code)/2 + 1e-6))
 RD5 d5s d5 1k
-VD4 d4s 0 0
 RD4 d4s d4 1k
-VD3 d3s 0 0
 RD3 d3s d3 1k
-VD2 d2s 0 0
 RD2 d2s d2 1k
-VD1 d1s 0 0
 RD1 d1s d1 1k
-VD0 d0s 0 0
 RD0 d0s d0 1k
 
 .control
@@ -87,94 +74,55 @@ shell rm -f dac_codes.txt
 op
 let vt = v(vdd)
 set vh = "$&vt"
-* code 0 plate-side reference for the plate share
-set code = 0
-while $code < 64
-  * bits of the code onto d5..d0
-  let c = $code
-  let b5 = floor(c/32)
-  let r = c - 32*b5
-  let b4 = floor(r/16)
-  let r = r - 16*b4
-  let b3 = floor(r/8)
-  let r = r - 8*b3
-  let b2 = floor(r/4)
-  let r = r - 4*b2
-  let b1 = floor(r/2)
-  let b0 = r - 2*b1
-  let x5 = b5*$vh
-  let x4 = b4*$vh
-  let x3 = b3*$vh
-  let x2 = b2*$vh
-  let x1 = b1*$vh
-  let x0 = b0*$vh
-  alter vd5 dc = $&x5
-  alter vd4 dc = $&x4
-  alter vd3 dc = $&x3
-  alter vd2 dc = $&x2
-  alter vd1 dc = $&x1
-  alter vd0 dc = $&x0
-  * chop state ph0 = 1
-  alter vph0 dc = $vh
-  alter vph0b dc = 0
-  op
-  let vpos = v(inp) - v(inn)
-  let ppos = v(inp_plate) - v(inn_plate)
-  let idd = -i(vdd)
-  set plp = $curplot
-  * chop state ph0 = 0
-  alter vph0 dc = 0
-  alter vph0b dc = $vh
-  op
-  let vneg = v(inp) - v(inn)
-  let pneg = v(inp_plate) - v(inn_plate)
-  let hd = 0.5e6*({$plp}.vpos - vneg)
-  let hp = 0.5e6*({$plp}.ppos - pneg)
-  echo $code $&hd >> dac_codes.txt
-  if $code = 0
-    set hd0 = "$&hd"
-    set hp0 = "$&hp"
-  end
-  if $code = 20
-    let share = 100*(hp - $hp0)/(hd - $hd0)
-    echo "plate_share_pct = $&share"
-  end
-  if $code = 21
-    set hd21 = "$&hd"
-  end
-  if $code = 63
-    let iddon = 1e6*{$plp}.idd
-    echo "idd_on_ua = $&iddon"
-  end
-  let nc = $code + 1
-  set code = "$&nc"
-end
 
-* resolution check: code 21 again
-alter vd5 dc = 0
-alter vd4 dc = $vh
-alter vd3 dc = 0
-alter vd2 dc = $vh
-alter vd1 dc = 0
-alter vd0 dc = $vh
-alter vph0 dc = $vh
-alter vph0b dc = 0
-op
+* every code in both chop states, each point solved from the one before; half the difference
+* of V(inp) - V(inn) is the injected voltage, and the plate offset cancels
+dc vcode 0 63 1
 let vpos = v(inp) - v(inn)
+let ppos = v(inp_plate) - v(inn_plate)
+let idd = -i(vdd)
 set plp = $curplot
 alter vph0 dc = 0
 alter vph0b dc = $vh
-op
-let hd = 0.5e6*({$plp}.vpos - v(inp) + v(inn))
-let rep = hd - $hd21
-echo "repeat check: code 21 solved again differs by $&rep uV"
+dc vcode 0 63 1
+let vneg = v(inp) - v(inn)
+let pneg = v(inp_plate) - v(inn_plate)
+let hd = 0.5e6*({$plp}.vpos - vneg)
+let hp = 0.5e6*({$plp}.ppos - pneg)
+set plh = $curplot
 
-* test_en = 0 at code 63: supply current and output currents. Every cell is off, so its inner
-* nodes float on leakage: the tolerances are relaxed to solve them (abstol still 10 fA).
+* code and microvolts for bench/post/dac_linearity.py
+let k = 0
+while k < 64
+  let x = hd[k]
+  echo $&k $&x >> dac_codes.txt
+  let k = k + 1
+end
+
+* plate share at code 20 against code 0; current at code 63
+let share = 100*(hp[20] - hp[0])/(hd[20] - hd[0])
+echo "plate_share_pct = $&share"
+let iddon = 1e6*{$plp}.idd[63]
+echo "idd_on_ua = $&iddon"
+
+* code 21 alone from a fresh operating point, printed as a plain line and never as a figure
+alter vcode dc = 21
+alter vph0 dc = $vh
+alter vph0b dc = 0
+op
+let vpos21 = v(inp) - v(inn)
+set plp21 = $curplot
+alter vph0 dc = 0
+alter vph0b dc = $vh
+op
+let hd21 = 0.5e6*({$plp21}.vpos21 - v(inp) + v(inn))
+let rep = hd21 - {$plh}.hd[21]
+echo "repeat check: code 21 solved alone differs by $&rep uV"
+
+* test_en = 0 at code 63
+* Relax the tolerances here because every cell is off and its inner nodes float on leakage.
 option reltol=1e-4 vntol=1e-9 abstol=1e-14
-alter vd5 dc = $vh
-alter vd3 dc = $vh
-alter vd1 dc = $vh
+alter vcode dc = 63
 alter vten dc = 0
 op
 let idoff = 1e6*(-i(vdd))

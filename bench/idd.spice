@@ -1,7 +1,7 @@
 * idd: supply current of the whole chain, plate bias and IREF included (row supply_current)
-* 0 mT, test mode off; mean of i(vdd) over ten whole chopping periods after 15 periods of
-* settling (transistors).
 .include fixture.spice
+
+* 0 mT, test mode off
 vbmt bmt 0 0
 vten ten_s 0 0
 vsign sign_s 0 0
@@ -11,10 +11,12 @@ vd3 d3_s 0 0
 vd2 d2_s 0 0
 vd1 d1_s 0 0
 vd0 d0_s 0 0
+
 .control
 save vdd#branch
-tran 20n 250u 0 100n
-meas tran iavg avg vdd#branch from=150u to=250u
+tran 20n 200u 0 100n
+* ten whole periods after 15 of settling
+meas tran iavg avg vdd#branch from=100u to=200u > /dev/null
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"
 .endc

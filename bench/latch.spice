@@ -1,21 +1,16 @@
-latch block bench: decision time at 0.1 mV and sign check at +-1 mV
-* The latch with its loads: inputs a, b are the demodulator's floating 10 pF top plates, here
-* 10 pF to vss fed through 10 kOhm (the amplifier's output side) from V_cm +- V_d/2 at
-* V_cm = 0.3 V; strobe comes from an inverter-sized source (1 kOhm, 2 ns edges) at 100 kHz,
-* high 5 us (evaluate), low 5 us (reset); q and qb drive the state buffers.
-* Strobe k (k = 0..10) rises at 5 us + k*10 us; V_d is set 2.5 us before it:
-*   k = 0: -1 mV (q = 0), k = 1: +0.1 mV (q rises: decision time), k = 2: -0.1 mV (q falls),
-*   k = 3..10: +1 +1 -1 +1 -1 -1 +1 -1 mV.
-* Figures: t_dec_ns = slower of the two 0.1 mV decisions (strobe at vdd/2 to q at vdd/2);
-*   latch_errors = wrong q 4 us after each strobe (k = 0..10) and 4.5 us after it falls
-*   (held through reset); idd_ua = the latch's mean supply current over the last 8
-*   periods (the state buffers have their own supply vdds).
+latch block bench: preamp and latch, decision time at 0.1 mV and sign at +-1 mV
+* a, b: 10 pF to vss through 10 kOhm from 0.3 V +- V_d/2; strobe k rises at 5 us + k x 10 us and
+* V_d is set 2.5 us before it (k = 0: -1 mV, 1: +0.1 mV, 2: -0.1 mV, 3..10: +1 +1 -1 +1 -1 -1 +1 -1 mV)
+* t_dec_ns: slower 0.1 mV decision, strobe at vdd/2 to q at vdd/2; latch_errors: wrong q 4 us after
+* each strobe and 4.5 us after its fall; idd_ua: preamp and latch over the last 8 periods
+.include ../spice/bias_cgm.spice
+.include ../spice/preamp.spice
 .include ../spice/latch.spice
 .include ../spice/state.spice
 
 vdd vdd 0 {vdd}
 vcm cm 0 0.3
-* differential input (V), stepped between strobes with 100 ns edges
+* differential input, 100 ns edges
 vd vd 0 pwl(0 -1m 12.4u -1m 12.5u 0.1m 22.4u 0.1m 22.5u -0.1m
 + 32.4u -0.1m 32.5u 1m 42.4u 1m 42.5u 1m 52.4u 1m 52.5u -1m 62.4u -1m 62.5u 1m
 + 72.4u 1m 72.5u -1m 82.4u -1m 82.5u -1m 92.4u -1m 92.5u 1m 102.4u 1m 102.5u -1m)
@@ -26,12 +21,18 @@ rb bs b 10k
 ca a 0 10p
 cb b 0 10p
 
-* strobe: 100 kHz, high from 5 us, through 1 kOhm
+* strobe
 vst sts 0 pulse(0 {vdd} 5u 2n 2n 5u 10u)
 rst sts strobe 1k
 
-xdut vdd 0 a b strobe q qb latch
-* load: the state buffers (which drive out/outb 1 pF and the demodulator's steering)
+* bias on its own supply
+vddb vddb 0 {vdd}
+xcgm vddb 0 vbn vbp bias_cgm
+xpre vdd 0 a b vbp pa pb preamp
+vrst rstb_s 0 pwl(0 0 1u 0 1.005u {vdd})
+rrst rstb_s rstb 1k
+xdut vdd 0 pa pb strobe rstb q qb latch
+* load: the state buffers
 vdds vdds 0 {vdd}
 xst vdds 0 q qb out outb state stateb state
 cout out 0 1p
@@ -39,7 +40,9 @@ coutb outb 0 1p
 cst state 0 20f
 cstb stateb 0 20f
 
-.save v(vdd) v(strobe) v(q) v(qb) v(a) v(b) v(vd) i(vdd) v(xdut.oa) v(xdut.ob)
+* the chain's tolerances: with the defaults, +-0.5 mV decided wrong at ss 1.98 V -40 C
+.options reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear
+.save v(vdd) v(strobe) v(q) v(qb) v(a) v(b) v(vd) i(vdd)
 .control
 tran 0.5n 116u
 let vh = v(vdd)[0]/2

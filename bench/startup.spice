@@ -1,32 +1,27 @@
 * startup bench: bias_cgm on a ramped supply beside a held-on twin
-* The supply of the cell under test (bias_cgm + its load, an ina with the demodulator load) ramps
-* from 0 to {vdd} over {tramp} (set by the row). Its twin (same cells, same loads) runs from a
-* constant {vdd} from t = 0 and starts at its operating point through .ic (vbn near 0.70 V at
-* every corner, vbp one PMOS gate drive below vdd), so it owes nothing to its start-up devices.
-* settle_us: time after the end of the ramp until the ramped cell's supply current is within 2 %
-* of the twin's and stays there to the end (ramp + 100 us); 0 if already there at the end of the
-* ramp; 1000 if it is still outside at the end, or if the twin's current lies outside 0.5x-2x of
-* the design current (8 uA), so a dead twin cannot pass. ibias_ua, twin_ua: currents at the end.
-* Computed from vectors in .control: a failed analysis prints nothing.
 .include ../spice/bias_cgm.spice
 .include ../spice/ina.spice
+
 * ramped cell under test
 vr vddr 0 pwl(0 0 {tramp} {vdd})
 vmr vddr vddrb 0
 xbr vddrb 0 vbnr vbpr bias_cgm
 xar vddr 0 inpr innr opr onr vbpr ina
+
 * twin, constant supply
 vt vddt 0 {vdd}
 vmt vddt vddtb 0
 xbt vddtb 0 vbnt vbpt bias_cgm
 xat vddt 0 inpt innt opt ont vbpt ina
+
 * plate-like sources at 0.3 V common mode, 5 kOhm a side
 vcm cm 0 0.3
 rpr cm inpr 5k
 rnr cm innr 5k
 rpt cm inpt 5k
 rnt cm innt 5k
-* demodulator loads: 10 pF MIM, top plates held at 0.3 V through 2 kOhm
+
+* demodulator loads, top plates held at 0.3 V through 2 kOhm
 xc1r ar opr sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 xc2r br onr sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 xc1t at opt sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
@@ -35,20 +30,26 @@ rar ar cm 2k
 rbr br cm 2k
 rat at cm 2k
 rbt bt cm 2k
+
 * the ramp time as a node voltage, for the .control block
 vtr ptr 0 {tramp}
+* twin at its operating point, owing nothing to its start-up devices
 .ic v(vbnt)=0.705 v(vbpt)={vdd-1.07}
 .save i(vmr) i(vmt) v(ptr) v(vddr)
 * gear: the trapezoidal rule leaves a ringing displacement current in the supply meters
 .option method=gear
 .tran 0.2u {tramp+100u} 0 1u
+
 .control
+* figures from vectors, so a failed analysis prints nothing
 run
 let tr = v(ptr)[0]
 let n = length(time)
 let tend = time[n-1]
 let ir = i(vmr) * 1e6
 let it = i(vmt) * 1e6
+
+* settle_us, last time outside 2 % of the twin
 let err = abs(ir - it) / abs(it)
 let bad = (err gt 0.02) * (time ge tr)
 let tb = vecmax(bad * time)
@@ -59,6 +60,8 @@ end
 if tb ge tend
   let settle = 1000
 end
+
+* a dead twin fails the run
 let itw = it[n-1]
 let irf = ir[n-1]
 if (itw lt 4) | (itw gt 16)

@@ -1,51 +1,148 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-Cases found by reading the plan and the specification (no simulation was part of that
-reading). Each was checked against the benches as built; each that held for the plan is
-entered here with what now guards it. The project's review table of the first design review
-(R1-R10) is ``docs/review.md``.
+Three reviews have read shaft-trip. The review of the plan (R1-R10) read the specification, the
+locked rows and the whole plan side by side, by reading only. A second reading of the plan
+(S1, S2) found two cases that were then checked against the benches as built. The review of the
+first cut (P1-P5) read the netlists of the whole chain, a clean-clone CI run (1828 s,
+SIGNOFF OPEN), the trip and steps waveforms at every corner, and a probe of the first 25 us of
+steps at typical and fast_hot. The fixes of P1-P4 are being built.
 
-S1. The start-up row could pass a cell that never starts
---------------------------------------------------------
+A case is blocking where it fails a binding row or lets a check pass a broken circuit, major
+where it leaves a requirement unchecked or takes most of a budget, and minor where it concerns
+the form of the project.
 
-*Case.* The startup deck compares the ramped cell with a twin "held on by .ic". ngspice's
-``.ic`` only sets node voltages at t = 0; a twin on the same ramped supply starts from zero
-like the cell, and with a broken start-up both stay off: their currents agree within 2 %,
-settle_us reads 0 and the row passes.
+Every figure is transistor level on the schematic with estimated wire loads, since no layout is
+drawn yet. Run CI-1 is ``bash .ci/run`` on a clean clone of commit 510da7d, and run CI-2 is the
+same on commit 3d238a5, which repeated every figure of CI-1. A run marked sim is
+``signoff sim signoff/shaft_trip.toml BENCH`` on the same blocks. Three figures in a row are
+typical, slow_cold and fast_hot.
 
-*Held for the plan:* yes, in its design; the dead twin is real. The plan did not say where
-the twin's supply comes from. Simulated at typical (scratch copy of bench/startup.spice with
-the twin's supply ramped like the cell's, the 4-16 uA check taken out, and
-tests/faults/no_startup.patch applied): the twin is dead too (-0.009 uA at the 1 us ramp,
--0.0006 uA at 1 ms, against 4e-5 and 2e-5 uA in the cell). That run still printed
-settle_us = 1000, but only because the relative error of two leakage-level currents exceeds
-2 %: a catch by the noise of dead cells, not by the bench's design.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
 
-*Now.* ``bench/startup.spice`` powers the twin from a constant supply at the corner's vdd from
-t = 0, starts it at its operating point by ``.ic``, and prints settle_us = 1000 unless the
-twin's bias current lies within 4-16 uA (0.5x-2x the 8 uA design current), so a dead twin
-cannot pass. The planted fault ``tests/faults/no_startup.patch`` (the start-up devices
-removed) must fail row ``startup``: it is a ``[[fault]]`` of ``signoff/shaft_trip.toml``, and
-the project's own row ``startup_twin`` holds the twin's current to 4-16 uA in every run. With
-the fault, the bench as built reads settle_us = 1000 with the twin at 7.78 uA (typical, both
-ramps).
-
-S2. The steps bench could pass without the output ever operating
-----------------------------------------------------------------
-
-*Case.* The sequence 0, +4.5, 0, -4.5, 0 mT starts from an undefined state. If out starts
-high, the +4.5 mT step needs no switch, so a chain (or a mismatch sample) that never operates
-passes; and an error count of late switches and changes at 0 mT scores a stuck output 0.
-
-*Held for the plan:* yes.
-
-*Now.* ``bench/steps.spice`` starts with -4.5 mT and requires out low at the end of it; then
-0, +4.5, 0, -4.5, 0 mT. ``bench/post/chain.py steps`` counts as an error: out not low after the
-first level, a missing transition after a +-4.5 mT step, a first transition in the wrong
-direction, one later than 20 us after the step, any further transition in a level, and any
-change at 0 mT; latency_us reads 1000 when a switch never comes. Tests in
-``tests/test_chain.py`` cover a stuck-low and a stuck-high output, a late switch, a glitch at
-0 mT and a start from the high state. The project's own rows ``steps_operate`` (every corner)
-and ``steps_operate_mismatch`` (40 samples at slow_cold) hold latency_us, which reads 1000 when
-a switch never comes, to 20 us.
+   * - id
+     - case
+     - severity
+     - fix or reason
+     - test or run
+   * - R1
+     - With R_inj near 100 Ohm the DAC current returns through the plate, which carries ~96 % of
+       the test voltage. At +-27 % plate resistance the test trip moves ~+-0.5 mT.
+     - blocking
+     - Floating injection, a source and a matched sink of the code current across each R_inj
+       (1 kOhm res_generic_po a side).
+     - testmode at typical with the plate at 0.73x and 1.27x (sim): trip_err_mt 0.013082 and
+       0.013084 mT. dac at typical (CI-1): plate_share_pct -3e-5 %.
+   * - R2
+     - The DAC chopped from CLK while spin and clamp follow the delayed clock. The clamp stores
+       17-53 % of the flipped DAC step and the test trip reads 1.2-2.1 x B_OP.
+     - blocking
+     - The DAC is chopped by the delayed phase ph0, the edge of the spinning matrix.
+     - test_trip (CI-1): +0.013 and -0.337 mT, fast_hot fails with the chain (P2).
+   * - R3
+     - Test mode cannot start with out high. A one-sided DAC never releases it, no trip comes,
+       and a stale .meas can print a figure.
+     - blocking
+     - Bipolar DAC, sign inverts the chop. testmode starts with out high and releases it with
+       sign = 1 at code 63 for two periods.
+     - testmode at typical (CI-1): start_high 1, release_ok 1. The sequencer's re-entry case
+       waits for rtl/seq.sv.
+   * - R4
+     - A flip-flop clocked by the strobe captures the previous decision, so out follows ~25 us
+       after a step at slow_cold. step_errors had no time window.
+     - blocking
+     - The SR latch behind the StrongARM is the state. Steps land 250 ns after CLK rises.
+       step_errors counts a switch later than 20 us and any change at 0 mT.
+     - steps (CI-1): 0 errors, latency 4.77 and 14.79 us, 0 errors in 40 samples at slow_cold.
+       fast_hot counts 3 errors (P2).
+   * - R5
+     - The noise budget left out the plate, the sense gates and R_inj. At 300-600 kHz bandwidth
+       the stretch row reads 0.23-0.35 mT.
+     - major
+     - Amplifier at most 7 nV/rtHz, -3 dB at 230-300 kHz set by C_B (2 x 22 pF MIM).
+     - ina (sim): 6.80 / 6.26 / 7.60 nV/rtHz, 245 / 201 / 304 kHz in the clamp phase.
+       slow_cold and fast_hot miss (pending ina_bandwidth, ina_noise).
+   * - R6
+     - The operate point at slow_cold stacks to 2.83 mT with the gain 10 % low.
+     - blocking
+     - Gain 60 +-5 % at every corner, a resistor ratio through the constant-gm bias.
+     - ina gain (sim): 61.08 / 58.31 / 59.40. b_op (CI-1): 1.937 / 2.787 mT, fast_hot has no
+       transition (P2).
+   * - R7
+     - The startup figure passes a dead cell, which is within 2 % of its own final value, and
+       can fail a good cell on the 1 ms ramp.
+     - blocking
+     - The ramped cell is compared with a held-on twin. settle_us is 1000 unless the twin
+       carries 4-16 uA.
+     - Planted fault no_startup caught, settle_us 1000 at every corner and both ramps (CI-1).
+       Clean: 1.83 / 2.91 / 1.40 us at the 1 us ramp, 0 at 1 ms.
+   * - R8
+     - A latch sigma of 1.0 mV against 3.0 mV/mT at slow_cold gives ~15 % chance that one of
+       the 40 samples misses 2.0 mT.
+     - major
+     - Latch input pair of 200 um2 a device, 0.64 mV sigma over 20 samples at slow_cold (scratch
+       bench while sizing, not committed).
+     - The model's latch offset bench, not built (row model_bsum_mismatch pending).
+   * - R9
+     - The test-mode error stack reaches 0.52-0.57 mT at fast_hot.
+     - blocking
+     - The trip is read at code - 0.5 LSB, and the dac bench prints the INL over codes 10-30.
+     - dac at typical (CI-1): inl_mid_lsb 0.00007, dnl_lsb 0.00027, inl_lsb 0.00018. 40 samples:
+       DNL at most 0.176, INL at most 0.091 LSB. test_trip as in R2.
+   * - R10
+     - Full +-3.2 mT ramps put the chain at 14-41 min of CI and one slow_cold run near the
+       30-minute limit.
+     - major
+     - Narrow ramps of 1.1-2.9 mT each way at 0.025 mT a period, and four periods a level in
+       steps.
+     - CI wall time 1732 s (CI-1) and 1758 s (CI-2). One slow_cold run under a whole run's load:
+       trip 8.6, testmode 8.9, steps 1.7 min.
+   * - S1
+     - A twin on the ramped supply stays dead with a dead cell, so the startup row can pass a
+       cell that never starts.
+     - blocking
+     - The twin runs from a constant supply and starts by .ic. Own row startup_twin holds its
+       current to 4-16 uA.
+     - startup with the fault at typical (sim): settle_us 1000, twin 7.78 uA. startup_twin
+       (CI-2): 8.05 / 5.60 / 11.25 uA.
+   * - S2
+     - steps started from an undefined state. A chain that never operates passes when out starts
+       high, and a stuck output scores 0 errors.
+     - blocking
+     - steps starts at -4.5 mT and requires out low after it. latency_us reads 1000 when a
+       switch never comes. Own rows steps_operate and steps_operate_mismatch.
+     - tests/test_chain.py (stuck low, stuck high, late switch, glitch at 0 mT, start high).
+       steps_operate (CI-2): 4.77 / 14.79 / 1000 us.
+   * - P1
+     - Power-up leaves the SR latch metastable (q at 1.25 V at typical, 1.56 V at fast_hot), the
+       threshold carries no current, and the first CLK rise sets out at 5.004 us with no strobe.
+     - blocking
+     - in work
+     - steps at every corner, out low through the first -4.5 mT level.
+   * - P2
+     - At fast_hot every decision is high, even with a - b near -10 mV. a and b swing to -0.8 V
+       at reset and +0.6 V at evaluation.
+     - blocking
+     - in work
+     - Own row latch_resolves (0 wrong decisions). steps, trip and testmode at fast_hot.
+   * - P3
+     - b_sum is 0.750 mT at slow_cold (0.50 mT at typical process and -40 C), and b_op is
+       0.013 mT inside its limit there.
+     - blocking
+     - in work
+     - trip at every corner.
+   * - P4
+     - No row holds the amplifier linear at 1.62 V with the 2.5 mV plate offset at its input.
+       The gain is 6.4 % low at slow_cold with 5 mV.
+     - major
+     - in work
+     - Own row ina_linear on bench ina (sim): gain_dev_pct 1.00 / 1.66 / 0.83 %.
+   * - P5
+     - Two review tables and two documents folders. Spice files open with header essays and
+       ruled lines.
+     - minor
+     - One doc/ folder with this one table. File heads are cut to a name line and ruled labels
+       made bare.
+     - The tree. Each edited netlist equals its earlier version with comments stripped.

@@ -22,6 +22,11 @@ def write(path, names, rows):
     return str(path)
 
 
+def read_rows(path):
+    with open(path) as fh:
+        return [tuple(float(x) for x in line.split()) for line in list(fh)[1:]]
+
+
 def run(bench, path):
     proc = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "post", "chain.py"),
                            bench, path], capture_output=True, text=True)
@@ -118,7 +123,7 @@ def test_trip_case_file():
     assert fig["brp_mt"] == pytest.approx(-1.95, abs=1e-6)
 
 
-@pytest.mark.parametrize("bench", ["trip", "steps", "testmode"])
+@pytest.mark.parametrize("bench", ["trip", "steps", "testmode", "resolve", "powerup"])
 def test_missing_file_fails(tmp_path, bench):
     code, fig = run(bench, str(tmp_path / "none.dat"))
     assert code != 0 and not fig
@@ -181,8 +186,26 @@ def test_steps_clean_run(tmp_path):
     assert fig["latency_us"] == pytest.approx(15.0, abs=0.6)
 
 
-def test_steps_start_high_released_by_first_level(tmp_path):
+def test_steps_start_high_counts(tmp_path):
+    # out must be low through the whole first level, not only at its end
     code, fig = run("steps", steps_table(tmp_path / "s.dat", [5e-6, 5e-6], start_high=True))
+    assert code == 0
+    assert fig["step_errors"] == 1
+
+
+def test_steps_pulse_in_first_level_counts(tmp_path):
+    code, fig = run("steps", steps_table(tmp_path / "s.dat", [5e-6, 5e-6], glitch_at=20e-6))
+    assert code == 0
+    assert fig["step_errors"] == 1
+
+
+def test_steps_supply_ramp_is_not_judged(tmp_path):
+    # while vdd is below half its final value, out may follow it
+    rows = []
+    for t, b, out, _ in read_rows(steps_table(tmp_path / "s.dat", [5e-6, 15e-6])):
+        ramp = min(t / 4e-6, 1.0)
+        rows.append((t, b, VDD * ramp if ramp < 0.5 else out, VDD * ramp))
+    code, fig = run("steps", write(tmp_path / "r.dat", ["time", "v(bmt)", "v(out)", "v(vdd)"], rows))
     assert code == 0
     assert fig["step_errors"] == 0
 
@@ -244,8 +267,8 @@ def tm_table(path, bop, trip_code, release_works=True):
         nonlocal t, out
         held = 0
         for _ in range(n):
-            if ten == 0 and b >= 4.4:
-                out = VDD
+            if ten == 0 and b <= -4.4:
+                out = 0.0
             if ten and sgn and code == 63 and release_works:
                 out = 0.0
             if ten == 0 and bop is not None and 1.05 <= b <= 2.95 and b >= bop:
@@ -256,8 +279,7 @@ def tm_table(path, bop, trip_code, release_works=True):
             bits = [VDD * ((code >> bit) & 1) for bit in range(6)]
             rows.append((t, b, out, VDD, VDD * ten, VDD * sgn, *bits))
             t += DT
-    add(4.5, 0, 0, 0, 20)
-    add(0.0, 1, 1, 63, 20)
+    add(-4.5, 0, 0, 0, 20)
     for k in range(181):
         add(1.1 + 0.01 * k, 0, 0, 0, 1)
     add(0.0, 1, 1, 63, 20)
@@ -314,3 +336,128 @@ def test_testmode_first_code_trip_is_not_bracketed(tmp_path):
     assert code == 0
     assert fig["bop_mag_mt"] == chain.NO_TRIP_MT
     assert fig["trip_err_mt"] == chain.NO_TRIP_MT
+
+
+# ---- resolve ----------------------------------------------------------------------------
+
+def resolve_table(path, vab_mv, flip=(), kick_mv=0.0):
+    """CLK falls at 10 us + k x 10 us; V(a) - V(b) is vab_mv[k] through period k and q takes
+    the right decision 100 ns after the fall, except at the strobes listed in flip. kick_mv
+    jumps V(a) - V(b) for 5 ns starting 2 ns after each fall."""
+    rows, q = [], 0.0
+    step = 1e-9
+    for k, vab in enumerate(vab_mv):
+        fall = 10e-6 + k * 10e-6
+        times = [fall - 5e-6 + j * 0.5e-6 for j in range(9)] + [fall - 40e-9 + j * step for j in range(160)]
+        times += [fall + 1e-6 + j * 1e-6 for j in range(4)]
+        for t in sorted(set(round(x, 12) for x in times)):
+            clk = VDD if t < fall else 0.0
+            if t >= fall + 100e-9:
+                right = VDD if vab > 0 else 0.0
+                q = (VDD - right) if k in flip else right
+            jump = kick_mv if fall + 2e-9 <= t < fall + 7e-9 else 0.0
+            half = (vab + jump) * 1e-3 / 2
+            rows.append((t, clk, 0.3 + half, 0.3 - half, q, VDD))
+    rows.sort()
+    return write(path, ["time", "v(clk)", "v(da)", "v(db)", "v(q)", "v(vdd)"], rows)
+
+
+RESOLVE_VAB = [-30, 2, -30, 1, -30, -1, -30, -3, 30, -2, 30, -1, 30, 1, 30, 3]
+
+
+def test_resolve_clean_run(tmp_path):
+    code, fig = run("resolve", resolve_table(tmp_path / "r.dat", RESOLVE_VAB, kick_mv=0.3))
+    assert code == 0
+    assert fig["wrong_decisions"] == 0
+    assert fig["judged_decisions"] == 16
+    assert fig["kick_mv"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_resolve_wrong_decisions_count_in_both_states(tmp_path):
+    code, fig = run("resolve", resolve_table(tmp_path / "r.dat", RESOLVE_VAB, flip=(1, 9)))
+    assert code == 0
+    assert fig["wrong_decisions"] == 2
+
+
+def test_resolve_swapped_sign_is_all_wrong(tmp_path):
+    flipped = resolve_table(tmp_path / "r.dat", RESOLVE_VAB, flip=range(len(RESOLVE_VAB)))
+    code, fig = run("resolve", flipped)
+    assert code == 0
+    assert fig["wrong_decisions"] == 16
+
+
+def test_resolve_small_input_is_not_judged(tmp_path):
+    vab = list(RESOLVE_VAB)
+    vab[3] = 0.2
+    code, fig = run("resolve", resolve_table(tmp_path / "r.dat", vab, flip=(3,)))
+    assert code == 0
+    assert fig["wrong_decisions"] == 0
+    assert fig["judged_decisions"] == 15
+
+
+def test_resolve_kick_of_either_sign(tmp_path):
+    up = run("resolve", resolve_table(tmp_path / "u.dat", RESOLVE_VAB, kick_mv=4.0))[1]
+    down = run("resolve", resolve_table(tmp_path / "d.dat", RESOLVE_VAB, kick_mv=-4.0))[1]
+    assert up["kick_mv"] == pytest.approx(4.0, abs=0.05)
+    assert down["kick_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_resolve_too_few_judged_fails(tmp_path):
+    # every decision from the low state: none is judged from high
+    vab = [-30, 2, -30, 1, -30, -1, -30, -3]
+    assert run("resolve", resolve_table(tmp_path / "r.dat", vab))[0] != 0
+
+
+# ---- powerup ----------------------------------------------------------------------------
+
+def powerup_table(path, ramp_s, pulses, end_s=60e-6, final=VDD):
+    """Supply ramped from 0 to final over ramp_s at -4.5 mT; out is high during each
+    (start, stop) of pulses, else low."""
+    rows = []
+    for j in range(int(end_s / 0.1e-6) + 1):
+        t = j * 0.1e-6
+        vdd = final * min(t / ramp_s, 1.0)
+        high = any(a <= t < b for a, b in pulses)
+        rows.append((t, -4.5, vdd if high else 0.0, vdd))
+    return write(path, ["time", "v(bmt)", "v(out)", "v(vdd)"], rows)
+
+
+def test_powerup_clean(tmp_path):
+    code, fig = run("powerup", powerup_table(tmp_path / "p.dat", 1e-6, []))
+    assert code == 0
+    assert fig["high_us"] == 0
+    assert fig["valid_high_us"] == 0
+
+
+def test_powerup_early_pulse_counts_in_high_only(tmp_path):
+    code, fig = run("powerup", powerup_table(tmp_path / "p.dat", 1e-6, [(7.5e-6, 17.5e-6)]))
+    assert code == 0
+    assert fig["high_us"] == pytest.approx(10.0, abs=0.15)
+    assert fig["valid_high_us"] == 0
+
+
+def test_powerup_late_pulse_counts_in_both(tmp_path):
+    code, fig = run("powerup", powerup_table(tmp_path / "p.dat", 1e-6, [(40e-6, 45e-6)]))
+    assert code == 0
+    assert fig["high_us"] == pytest.approx(5.0, abs=0.15)
+    assert fig["valid_high_us"] == pytest.approx(5.0, abs=0.15)
+
+
+def test_powerup_slow_ramp_judged_from_the_lowest_supply(tmp_path):
+    # 100 us ramp to 1.8 V reaches 1.62 V at 90 us: out high from 80 to 110 us is 30 us high in
+    # all, of which only 110 - 120 us would count, i.e. none
+    path = powerup_table(tmp_path / "p.dat", 100e-6, [(80e-6, 110e-6)], end_s=150e-6)
+    code, fig = run("powerup", path)
+    assert code == 0
+    assert fig["high_us"] == pytest.approx(30.0, abs=0.15)
+    assert fig["valid_high_us"] == 0
+    path = powerup_table(tmp_path / "q.dat", 100e-6, [(80e-6, 130e-6)], end_s=150e-6)
+    assert run("powerup", path)[1]["valid_high_us"] == pytest.approx(10.2, abs=0.1)
+
+
+def test_powerup_needs_a_ramp_and_time(tmp_path):
+    steady = [(k * 1e-6, -4.5, 0.0, VDD) for k in range(100)]
+    path = write(tmp_path / "s.dat", ["time", "v(bmt)", "v(out)", "v(vdd)"], steady)
+    assert run("powerup", path)[0] != 0
+    assert run("powerup", powerup_table(tmp_path / "p.dat", 1e-6, [], end_s=20e-6))[0] != 0
+    assert run("powerup", powerup_table(tmp_path / "l.dat", 1e-6, [], final=1.5))[0] != 0

@@ -7,6 +7,8 @@ folder; this script reads it and prints the bench's figures as "name = value" li
     python3 bench/post/chain.py trip     [FILE]   -> bop_mt brp_mt bsum_mt hyst_mt
     python3 bench/post/chain.py steps    [FILE]   -> step_errors latency_us
     python3 bench/post/chain.py testmode [FILE]   -> trip_err_mt bop_mag_mt trip_code ...
+    python3 bench/post/chain.py resolve  [FILE]   -> wrong_decisions judged_decisions kick_mv
+    python3 bench/post/chain.py powerup  [FILE]   -> high_us valid_high_us
 
 FILE defaults to $SIGNOFF_DIR/<bench>.dat. A missing, empty or garbled table, or a bench whose
 stimulus is not the one this script knows, ends with an error (exit 2) and prints no figure.
@@ -25,6 +27,13 @@ BRACKET_MT = 0.05  # an edge within this much of a ramp's first field (two perio
                    # 0.025 mT/period ramps) is not bracketed by the ramp
 LSB_MT = 0.1  # test DAC, mT-equivalent per code (design value)
 RAMP_SPAN_MT = (1.05, 2.95)  # the trip bench's ramps run 1.1 -> 2.9 mT in magnitude
+SUPPLY_MIN_V = 1.62  # the specification's lowest supply
+POWER_ON_S = 30e-6  # out is valid this long after the supply first reaches SUPPLY_MIN_V
+RESOLVE_MARGIN_MV = 0.5  # decisions on a smaller |V(a) - V(b)| are not judged
+RESOLVE_LEAD_S = 30e-9  # V(a) - V(b) is read this long before CLK's fall
+RESOLVE_KICK_S = 20e-9  # the kick is the largest change of V(a) - V(b) within this after it
+RESOLVE_SETTLE_S = 2e-6  # the decision is read this long after CLK's fall
+RESOLVE_MIN_JUDGED = 4  # from each previous state, else the run cannot judge the latch
 
 
 class MeasureError(Exception):
@@ -165,9 +174,9 @@ def measure_steps(cols):
     edges = out_edges(cols)
     errors = 0
     latency = 0.0
-    # the first level must leave out low
-    end0 = segs[0][2]
-    if value_at(t, out, end0) >= value_at(t, vdd, end0) / 2:
+    # out must be low through the first level, from the moment the supply is half up
+    powered = next(i for i, v in enumerate(vdd) if v >= vdd[-1] / 2)
+    if any(out[i] >= vdd[i] / 2 for i in range(powered, len(t)) if t[i] <= segs[0][2]):
         errors += 1
     state = -1  # low
     for k in range(1, len(segs)):
@@ -224,8 +233,8 @@ def measure_testmode(cols):
         return spans
     releases = runs([a and b for a, b in zip(on, neg)])
     ramps = runs([a and not b for a, b in zip(on, neg)])
-    if len(releases) < 2 or not ramps:
-        raise MeasureError("not the testmode bench: it needs two releases and a DAC ramp")
+    if not releases or not ramps:
+        raise MeasureError("not the testmode bench: it needs a release and a DAC ramp")
     high = lambda i: out[i] > half[i]
     start_high = 1 if high(max(releases[0][0] - 1, 0)) else 0
     release_ok = 1 if all(not high(stop) for _, stop in releases) else 0
@@ -260,11 +269,78 @@ def measure_testmode(cols):
     return figures
 
 
+def measure_resolve(cols):
+    """Judge each decision against the demodulator's V(a) - V(b) just before its strobe (CLK's
+    fall): q read after the strobe must be high exactly when that difference is positive. Only
+    decisions with |V(a) - V(b)| >= RESOLVE_MARGIN_MV are judged, and at least
+    RESOLVE_MIN_JUDGED from either previous state must be. kick_mv is the largest change of
+    V(a) - V(b) in the first RESOLVE_KICK_S after CLK's fall, over all strobes."""
+    t, clk, vdd, q = cols["time"], cols["v(clk)"], cols["v(vdd)"], cols["v(q)"]
+    vab = [x - y for x, y in zip(cols["v(da)"], cols["v(db)"])]
+    falls = [w for w, s in crossings(t, clk, [v / 2 for v in vdd]) if s < 0]
+    falls = [w for w in falls if w - RESOLVE_LEAD_S > t[0] and w + RESOLVE_SETTLE_S <= t[-1]]
+    if not falls:
+        raise MeasureError("no strobe with a decision to read: not the resolve bench")
+    high = lambda when: value_at(t, q, when) > value_at(t, vdd, when) / 2
+    wrong, judged, kick = 0, {False: 0, True: 0}, 0.0
+    for when in falls:
+        before = value_at(t, vab, when - RESOLVE_LEAD_S)
+        window = [before] + [vab[i] for i in range(len(t)) if when <= t[i] <= when + RESOLVE_KICK_S]
+        window.append(value_at(t, vab, when + RESOLVE_KICK_S))
+        kick = max(kick, max(abs(v - before) for v in window))
+        if abs(before) * 1e3 < RESOLVE_MARGIN_MV:
+            continue
+        judged[high(when - RESOLVE_LEAD_S)] += 1
+        if high(when + RESOLVE_SETTLE_S) != (before > 0):
+            wrong += 1
+    if min(judged.values()) < RESOLVE_MIN_JUDGED:
+        raise MeasureError(f"judged {judged[False]} decisions from low and {judged[True]} from "
+                           f"high, fewer than {RESOLVE_MIN_JUDGED}: the run cannot judge the latch")
+    return {"wrong_decisions": wrong, "judged_decisions": judged[False] + judged[True],
+            "kick_mv": kick * 1e3}
+
+
+def time_high(t, out, vdd, start):
+    """Time from start on during which out is at or above half the supply."""
+    total = 0.0
+    for i in range(1, len(t)):
+        if t[i] <= start:
+            continue
+        a, b = out[i - 1] - vdd[i - 1] / 2, out[i] - vdd[i] / 2
+        if a >= 0 and b >= 0:
+            share = 1.0
+        elif a < 0 and b < 0:
+            share = 0.0
+        else:
+            share = max(a, b) / abs(a - b)  # linear: the part of the step above half the supply
+        total += share * (t[i] - max(t[i - 1], start))
+    return total
+
+
+def measure_powerup(cols):
+    """Power-up at -4.5 mT, where out must stay low. high_us: time out is high once the supply
+    is half up; valid_high_us: time out is high from POWER_ON_S after the supply first reaches
+    SUPPLY_MIN_V."""
+    t, bmt, out, vdd = cols["time"], cols["v(bmt)"], cols["v(out)"], cols["v(vdd)"]
+    if any(abs(b + 4.5) > 0.01 for b in bmt):
+        raise MeasureError("the field is not -4.5 mT throughout: not the powerup bench")
+    if vdd[0] > 0.1 * vdd[-1]:
+        raise MeasureError(f"the supply starts at {vdd[0]:g} V: not a power-up")
+    half = next(t[i] for i, v in enumerate(vdd) if v >= vdd[-1] / 2)
+    reached = [t[i] for i, v in enumerate(vdd) if v >= SUPPLY_MIN_V - 0.005]
+    if not reached or reached[0] + POWER_ON_S >= t[-1]:
+        raise MeasureError(f"the run ends before {POWER_ON_S * 1e6:g} us past {SUPPLY_MIN_V} V")
+    return {"high_us": time_high(t, out, vdd, half) * 1e6,
+            "valid_high_us": time_high(t, out, vdd, reached[0] + POWER_ON_S) * 1e6}
+
+
 BENCHES = {
     "trip": (measure_trip, ["time", "v(bmt)", "v(out)", "v(vdd)"]),
     "steps": (measure_steps, ["time", "v(bmt)", "v(out)", "v(vdd)"]),
     "testmode": (measure_testmode, ["time", "v(bmt)", "v(out)", "v(vdd)", "v(test_en)",
                                     "v(sign)"] + [f"v(d{b})" for b in range(6)]),
+    "resolve": (measure_resolve, ["time", "v(clk)", "v(da)", "v(db)", "v(q)", "v(vdd)"]),
+    "powerup": (measure_powerup, ["time", "v(bmt)", "v(out)", "v(vdd)"]),
 }
 
 

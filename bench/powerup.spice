@@ -1,0 +1,25 @@
+powerup: the whole chain powering up at -4.5 mT (rows powerup_phase, powerup_slow)
+* the row sets the supply ramp (tramp), CLK's first rise (tfirst) and the plate offset (doff)
+.include fixture.spice
+
+vbmt bmt 0 -4.5
+
+* test mode off
+vten ten_s 0 0
+vsign sign_s 0 0
+vd5 d5_s 0 0
+vd4 d4_s 0 0
+vd3 d3_s 0 0
+vd2 d2_s 0 0
+vd1 d1_s 0 0
+vd0 d0_s 0 0
+
+.save bmt out vdd
+.tran 20n {tramp+35u} 0 100n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.dat v(bmt) v(out) v(vdd)
+.endc
+.end

@@ -36,16 +36,17 @@ One block a file in `spice/` (hand-written subcircuits, a reason beside each dev
 (`bench/fixture.spice` is the whole-chain fixture; `bench/models/hall_plate.spice` the bench
 plate: 310 V/AT, 2.5 mV offset, 800 ppm/K, 5 kOhm). `bench/post/` holds the project's own
 measurements (trip points, step errors, test-mode trip, DAC linearity), tested in `tests/`.
-`sizing/gmid.py` sweeps gm/ID tables from the kit. `docs/` holds the design notes (failures
-met) and the review table of R1-R10 (later the datasheet); `doc/design_review.rst` holds the
-cases of a second reading of the plan.
+`sizing/gmid.py` sweeps gm/ID tables from the kit. `doc/` holds the design notes
+(`doc/design-notes.md`, failures met with cause and fix), the reference of the blocks and
+testbenches (`doc/reference.md`) and the review table (`doc/design_review.rst`), and later the
+datasheet.
 
 Ports follow the plan's table but for three choices: bias_plate also gives ith and idac (the
 threshold current and the DAC reference are IREF mirrors made beside the plate current);
 inject is the two R_inj alone (`vss inp_plate inn_plate inp inn`); tdac's four outputs are the
 four injection nodes (`inp inp_plate inn inn_plate`), since the chop steers each current
 between the two ends of R_inj. The strobe is a pulse from CLK's fall to ph0's fall (T_d), so
-the latch resets as the clamp closes (docs/design-notes.md, entry 19).
+the latch resets as the clamp closes (doc/design-notes.md, entry 19).
 
 ## Results
 
@@ -80,12 +81,13 @@ SIGNOFF OPEN in 1758 s. Columns are the locked corners.
 | bop_temperature (stretch, mT; -40 / 27 / 120 C) | 1.7 .. 2.3 | 2.337 / 1.937 / 99 | | | stretch: missed cold and hot |
 
 The planted fault (tests/faults/no_startup.patch, start-up devices removed) is caught: row
-startup reads 1000 us at all three corners and both ramps. Block benches that no row reads
-(`signoff sim signoff/shaft_trip.toml ina latch clkgen --corner typical,slow_cold,fast_hot`,
+startup reads 1000 us at all three corners and both ramps. Block benches that no locked row
+reads (`signoff sim signoff/shaft_trip.toml ina latch clkgen --corner typical,slow_cold,fast_hot`,
 same blocks): amplifier gain 61.08 / 58.31 / 59.40, -3 dB 245 / 201 / 304 kHz (clamp phase),
 input noise 6.80 / 6.26 / 7.60 nV/rtHz at 50 kHz, 185 / 126 / 260 uA with its bias; latch
 decision with 0.1 mV 14.2 / 34.0 / 8.6 ns; T_d 141 / 193 / 121 ns. What fails and why:
-docs/design-notes.md (entries 19, 20) and signoff/pending; the review table is docs/review.md.
+doc/design-notes.md (entries 19, 20) and signoff/pending; the review table is
+doc/design_review.rst.
 
 ## The two commands
 

@@ -76,7 +76,7 @@ are counted under "Open limits" at the end.
     from clk's fall to ph0's fall (T_d): the decision (<= 34 ns at slow_cold) is taken, the SR
     latch holds it, and the reset comes as the clamp closes, with the whole clamp phase to
     settle. steps after the change: 0 errors at typical and slow_cold.
-20. **Open: the chain fails hot (fast_hot, and typical at 120 C).** After fix 19, steps at
+20. **The chain failed hot (fast_hot, and typical at 120 C).** After fix 19, steps at
     fast_hot still counts 3 errors (out set at 0 mT and held). Probed (steps, fast_hot, 60 us):
     with V(a)-V(b) = -6.6 mV before the strobe (state low, 0 mT, as designed), the strobe's rise
     lifts a and b by ~0.17 V within 1.3 ns as the StrongARM's tail rises under the 200 um2
@@ -86,7 +86,72 @@ are counted under "Open limits" at the end.
     so a/b see ~0.65 pF. Cold and typical the kick is smaller than the input. Not attempted
     yet (corners come next): a latch with a smaller kick (tail and drains held near their
     evaluation levels in reset, or a preamplifier ahead of a smaller StrongARM) or a stiffer
-    amplifier output at high frequency. Listed as `kickback` in signoff/pending.
+    amplifier output at high frequency. Fixed by entry 21.
+
+## Review of the first cut
+
+21. **Kickback of the StrongARM on a/b (finding P2).** Bench resolve judges every decision
+    against V(a) - V(b) 30 ns before its strobe, with the demodulator, amplifier and bias as in
+    the chain. A copy of it with the first-cut latch on a/b gave 7 wrong decisions of 29 and a
+    kick of 84 mV on V(a) - V(b) within 20 ns of the strobe at fast_hot. Fix: a static
+    preamplifier (spice/preamp.spice, 200/1 um pfet_01v8 pair, resistive loads, 1 pF a side)
+    ahead of a StrongARM with a 40/0.5 um pair, so nothing on a/b switches. resolve then gave
+    0 wrong decisions of 29 at every corner, with a kick of 0.19, 0.11 and 0.35 mV (typical,
+    slow_cold, fast_hot), and steps 0 errors at every corner (`signoff sim`, schematic).
+22. **A low-threshold preamplifier pair matched badly.** pfet_01v8_lvt would leave the most
+    headroom at a/b's 0.26-0.34 V, but 30 scratch pairs in tt_mm gave about 1.1 mV sigma for
+    200/1 um, against 0.6 mV for pfet_01v8, and its drains went into triode at fast_hot with
+    0.5 V outputs (gain 3.8). Fix: pfet_01v8 with the bulks on the tail, which keeps the tail
+    at 0.27 V of headroom at slow_cold.
+23. **b_sum grew cold (finding P3).** Staircase runs in copies of the slow_cold trip deck
+    (one level a period, 0.05 mT steps) traced it. Upstream of the latch the zero crossings of
+    V(a) - V(b) summed to within 0.001 mT in every run, while the latch switched at +1.25 mV in
+    both states. The residual followed the plate offset (+0.75, 0 and -0.75 mT for +2.5, 0 and
+    -2.5 mV) and vanished with the latch fed through ideal buffers. Cause: the strobe's
+    common-mode kick on a/b (93 mV at slow_cold) reached the amplifier's outputs through C1 and
+    C2. With the outputs 130 mV apart (the plate offset times the gain), their unequal drain
+    capacitance turned ~1.5 % of the kick into a differential error, which the slow cold
+    StrongARM integrated for 44 ns. Fix: the preamplifier of entry 21. trip then gave b_sum
+    0.000, 0.025 and 0.025 mT (typical, slow_cold, fast_hot; the ramp's step is 0.025 mT).
+24. **B_OP rose to 2.087 mT at typical with the preamplifier.** Its pair adds ~0.7 pF to each
+    of a and b (0.3 pF for the old latch in reset), so k = C/(C + C_par) fell from ~0.97 to
+    0.92-0.94. Fix: R1 and R2 from 3.2 to 3.0 um, for B_OP 1.987 mT at typical.
+25. **Power-up rested on the operating point (finding P1).** The operating point left the SR
+    latch metastable and the threshold network without current. Fix: every whole-chain bench
+    ramps vdd and IREF from 0 (bench/fixture.spice), and the SR latch has a dominant reset
+    (rstb) from a power-on reset, spice/por.spice. steps then kept out low through the first
+    -4.5 mT level at every corner.
+26. **The power-on reset's first cuts.** A timer charged from the bias cell alone released
+    rstb at 0.80-0.92 V on the 1 ms ramp, because the bias cell's start-up fires near 0.8 V but
+    the cell stays starved up to 1.0-1.2 V. Fix: a supply detector from the bias cell ahead of
+    the timer. A 0.42 um wide replica in it was the stronger device at -40 C with the cell
+    starved and gave a false ready at 0.92-1.04 V (fix: 1 um, as wide as the reference), 0.15 um
+    PMOS left off leaked 0.23 uA at fast_hot (fix: L >= 0.5 um), and comparator copies of
+    unequal width lacked current ratio (fix: identical units).
+27. **Released too early for the clock's phase.** The reset released rstb ~5 us after the bias
+    cell ran, whatever the clock did. With CLK first rising at 2.5 us instead of 5 us, the first
+    decision took a clamp phase from during the amplifier's start-up: it read +22 mV where
+    -23 mV was due, and out was high from 7.5 to 17.5 us at -4.5 mT (typical; 1.5 us with the
+    plate offset reversed, 4 us at slow_cold, and a 100 us supply ramp failed too). Fix: rstb is
+    released at the first rise of clamp after the timer, so the first decision's clamp phase
+    starts after it. Own rows powerup_phase (CLK's first rise at 1.5, 2.5, 3 and 4 us, both
+    offset signs) and powerup_slow (100 us ramp, judged from 30 us after 1.62 V). A copy with
+    rstb tied to the timer read high_us 10 us at 2.5 and 3 us (typical).
+28. **Test mode was not ready 25 us after power-up.** With the supply ramped from 0, the
+    testmode bench's first release (code 63, sign = 1, from 25 us) failed at every corner:
+    the DAC's unit gate lines, fed by 50 nA references, start at the rails and take ~0.4 ms.
+    The dac bench, which starts from an operating point, cannot show it. Fix in the bench:
+    test mode now starts after the magnetic ramp (755 us), with out high as the ramp leaves it.
+    The DAC's time from power-up stands open in signoff/pending (tdac_powerup).
+29. **Benches with ngspice's default tolerances decided wrong.** The first offset bench read
+    -0.52 mV at slow_cold at the preamplifier input and -14.6 mV at the bare latch, where the
+    chain's tolerances (reltol 1e-4, vntol 1e-7, abstol 1e-12, Gear) and a step limit read 0
+    within the ramp's step. bench/latch.spice decided +-0.5 mV wrong at ss 1.98 V -40 C, and
+    the power-on reset's flip-flop lost its state at fast_hot on the 1 ms ramp. Fix: the
+    chain's tolerances in bench/offset.spice, bench/latch.spice and bench/por.spice.
+30. **Preamplifier gain 4.6 at slow_cold** with 154 kOhm loads (5.3 typical, 6.2 fast_hot),
+    against ~8 in the design: the pair is not in deep weak inversion. Fix: 231 kOhm, gain 6.8,
+    7.9 and 9.1 (slow_cold, typical, fast_hot), outputs at 0.33-0.58 V.
 
 ## Open limits and attempts
 
@@ -99,3 +164,22 @@ fail put a row to the out-of-reach test. The best figures are run CI-1's (commit
 | chain hot: b_op, b_rp, function, test_trip, steps_operate at fast_hot (and typical at 120 C, stretch) | no transition | 1 (entry 19: the strobe moved to a pulse; it fixed the clamp's sample but not the hot decision) | entry 20: the latch's kickback |
 | b_sum at slow_cold | 0.750 mT (limit 0.3; typical 0.125) | 0 | grows when cold (0.50 mT at typical process, -40 C); not traced yet |
 | ina budgets (linearity, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row |
+31. **The kit's flip-flop reset the state in ngspice.** The first synchroniser of entry 27 was
+    a sky130_fd_sc_hd__dfrtp_1. A 1 ms run of the chain at typical with the field alternating
+    +-4.5 mT every five periods counted five false releases, out falling ~100 ns after a strobe or
+    at a phase edge, because the flip-flop's output dipped to 0 V at accepted time points and
+    rstb overrides the latch. With rstb tied to the timer the same run was clean, as it was with
+    a 20 ns step limit or trtol = 3 at 1.5 to 1.6 times the run time. Fix: two NAND latches of
+    own gates, every device with its junction areas (spice/por.spice): clean at 100, 50 and
+    20 ns step limits.
+32. **CI over its CPU budget.** A steps run (250 us of the whole chain) took 90 s of CPU at
+    slow_cold, 0.36 s per us; the test DAC holds 214 of the chain's 422 MOSFETs and ~58 % of that
+    time, and ~560 of a period's ~670 time points lie within 200 ns of CLK's edges, so a looser
+    step limit gains little (63k against 67k points a ms at 200 ns). The dac bench took 65 s a
+    run, every operating point ending in gmin stepping. Counting every run that the rows ask
+    for (43 steps runs, 43 dac runs, five trip runs, three testmode runs, 30 powerup runs) gave
+    roughly 190 CPU-minutes against 150. Fix: the dac bench sweeps the code in one dc analysis
+    and goes to gmin stepping at once (noopiter): 33 s, codes within 0.1 nV of the old loop.
+    Shorter benches: steps at three periods a level after a 25 us first level, trip and
+    testmode ramps over 1.45-2.75 mT, the test-mode code ramp from 14 to 28, idd over 100-200 us,
+    powerup to 35 us past the ramp.
