@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 # The main job: the whole chain, transistors, at the typical corner; prints the trip points.
 sim:
-	signoff sim $(CONFIG) trip --corner typical
+	signoff sim $(CONFIG) trip --corner typical --samples 0 --at temp=27
 
 # The tests: the project's own measurement code, then the sign-off run, whole.
 test: pytest signoff

@@ -7,9 +7,10 @@
 .include ../spice/ina.spice
 .include models/hall_plate.spice
 
-* tight tolerances because 1 LSB is 3.1 uV on ~0.3 V nodes; at these every point ends in gmin
-* stepping, so noopiter goes there at once (half the run time, the same codes within 0.1 nV)
-.options reltol=1e-7 vntol=1e-12 abstol=1e-16 itl1=500 noopiter
+* tight tolerances because 1 LSB is 3.1 uV on ~0.3 V nodes; itl1 = 500 because with 50 or 200
+* Newton iterations some operating points of mismatch sample 12 fell through gmin and source
+* stepping to ngspice's transient fallback and came out wrong (DNL 61 LSB)
+.options reltol=1e-7 vntol=1e-12 abstol=1e-16 itl1=500
 
 * supplies, the DAC's own apart
 VDD vdd 0 {vdd}
@@ -53,19 +54,17 @@ VPH0 ph0s 0 {vdd}
 RPH0 ph0s ph0 1k
 VPH0B ph0bs 0 0
 RPH0B ph0bs ph0b 1k
-* the code as a voltage: a dc sweep steps it and each bit follows through a B-source
-VCODE code 0 0
-BD5 d5s 0 v = {vdd}*(floor(v(code)/32 + 1e-6) - 2*floor(v(code)/64 + 1e-6))
-BD4 d4s 0 v = {vdd}*(floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
-BD3 d3s 0 v = {vdd}*(floor(v(code)/8 + 1e-6) - 2*floor(v(code)/16 + 1e-6))
-BD2 d2s 0 v = {vdd}*(floor(v(code)/4 + 1e-6) - 2*floor(v(code)/8 + 1e-6))
-BD1 d1s 0 v = {vdd}*(floor(v(code)/2 + 1e-6) - 2*floor(v(code)/4 + 1e-6))
-BD0 d0s 0 v = {vdd}*(floor(v(code) + 1e-6) - 2*floor(v(code)/2 + 1e-6))
+VD5 d5s 0 0
 RD5 d5s d5 1k
+VD4 d4s 0 0
 RD4 d4s d4 1k
+VD3 d3s 0 0
 RD3 d3s d3 1k
+VD2 d2s 0 0
 RD2 d2s d2 1k
+VD1 d1s 0 0
 RD1 d1s d1 1k
+VD0 d0s 0 0
 RD0 d0s d0 1k
 
 .control
@@ -74,55 +73,97 @@ shell rm -f dac_codes.txt
 op
 let vt = v(vdd)
 set vh = "$&vt"
-
-* every code in both chop states, each point solved from the one before; half the difference
-* of V(inp) - V(inn) is the injected voltage, and the plate offset cancels
-dc vcode 0 63 1
-let vpos = v(inp) - v(inn)
-let ppos = v(inp_plate) - v(inn_plate)
-let idd = -i(vdd)
-set plp = $curplot
-alter vph0 dc = 0
-alter vph0b dc = $vh
-dc vcode 0 63 1
-let vneg = v(inp) - v(inn)
-let pneg = v(inp_plate) - v(inn_plate)
-let hd = 0.5e6*({$plp}.vpos - vneg)
-let hp = 0.5e6*({$plp}.ppos - pneg)
-set plh = $curplot
-
-* code and microvolts for bench/post/dac_linearity.py
-let k = 0
-while k < 64
-  let x = hd[k]
-  echo $&k $&x >> dac_codes.txt
-  let k = k + 1
+* Each code is solved in both chop states. Half the difference of V(inp) - V(inn) is the
+* injected voltage, and the plate offset cancels.
+set code = 0
+while $code < 64
+  * bits of the code onto d5..d0
+  let c = $code
+  let b5 = floor(c/32)
+  let r = c - 32*b5
+  let b4 = floor(r/16)
+  let r = r - 16*b4
+  let b3 = floor(r/8)
+  let r = r - 8*b3
+  let b2 = floor(r/4)
+  let r = r - 4*b2
+  let b1 = floor(r/2)
+  let b0 = r - 2*b1
+  let x5 = b5*$vh
+  let x4 = b4*$vh
+  let x3 = b3*$vh
+  let x2 = b2*$vh
+  let x1 = b1*$vh
+  let x0 = b0*$vh
+  alter vd5 dc = $&x5
+  alter vd4 dc = $&x4
+  alter vd3 dc = $&x3
+  alter vd2 dc = $&x2
+  alter vd1 dc = $&x1
+  alter vd0 dc = $&x0
+  * chop state ph0 = 1
+  alter vph0 dc = $vh
+  alter vph0b dc = 0
+  op
+  let vpos = v(inp) - v(inn)
+  let ppos = v(inp_plate) - v(inn_plate)
+  let idd = -i(vdd)
+  set plp = $curplot
+  * chop state ph0 = 0
+  alter vph0 dc = 0
+  alter vph0b dc = $vh
+  op
+  let vneg = v(inp) - v(inn)
+  let pneg = v(inp_plate) - v(inn_plate)
+  let hd = 0.5e6*({$plp}.vpos - vneg)
+  let hp = 0.5e6*({$plp}.ppos - pneg)
+  * code and microvolts for bench/post/dac_linearity.py
+  echo $code $&hd >> dac_codes.txt
+  * code 0 is the reference of the plate share
+  if $code = 0
+    set hd0 = "$&hd"
+    set hp0 = "$&hp"
+  end
+  if $code = 20
+    let share = 100*(hp - $hp0)/(hd - $hd0)
+    echo "plate_share_pct = $&share"
+  end
+  if $code = 21
+    set hd21 = "$&hd"
+  end
+  if $code = 63
+    let iddon = 1e6*{$plp}.idd
+    echo "idd_on_ua = $&iddon"
+  end
+  let nc = $code + 1
+  set code = "$&nc"
 end
 
-* plate share at code 20 against code 0; current at code 63
-let share = 100*(hp[20] - hp[0])/(hd[20] - hd[0])
-echo "plate_share_pct = $&share"
-let iddon = 1e6*{$plp}.idd[63]
-echo "idd_on_ua = $&iddon"
-
-* code 21 alone from a fresh operating point, printed as a plain line and never as a figure
-alter vcode dc = 21
+* code 21 again, printed as a plain line and never as a figure
+alter vd5 dc = 0
+alter vd4 dc = $vh
+alter vd3 dc = 0
+alter vd2 dc = $vh
+alter vd1 dc = 0
+alter vd0 dc = $vh
 alter vph0 dc = $vh
 alter vph0b dc = 0
 op
-let vpos21 = v(inp) - v(inn)
-set plp21 = $curplot
+let vpos = v(inp) - v(inn)
+set plp = $curplot
 alter vph0 dc = 0
 alter vph0b dc = $vh
 op
-let hd21 = 0.5e6*({$plp21}.vpos21 - v(inp) + v(inn))
-let rep = hd21 - {$plh}.hd[21]
-echo "repeat check: code 21 solved alone differs by $&rep uV"
+let hd = 0.5e6*({$plp}.vpos - v(inp) + v(inn))
+let rep = hd - $hd21
+echo "repeat check: code 21 solved again differs by $&rep uV"
 
 * test_en = 0 at code 63
 * Relax the tolerances here because every cell is off and its inner nodes float on leakage.
 option reltol=1e-4 vntol=1e-9 abstol=1e-14
-alter vcode dc = 63
+alter vd5 dc = $vh
+alter vd3 dc = $vh
+alter vd1 dc = $vh
 alter vten dc = 0
 op
 let idoff = 1e6*(-i(vdd))

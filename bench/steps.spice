@@ -4,7 +4,7 @@
 * field, 1 V is 1 mT
 * Every step lands 250 ns after CLK rises, just after the clamp opens, so the evaluation sees
 * half of it.
-vbmt bmt 0 pwl(0 -4.5 25.15u -4.5 25.25u 0 55.15u 0 55.25u 4.5 85.15u 4.5 85.25u 0 115.15u 0 115.25u -4.5 145.15u -4.5 145.25u 0)
+vbmt bmt 0 pwl(0 -4.5 15.15u -4.5 15.25u 0 35.15u 0 35.25u 4.5 55.15u 4.5 55.25u 0 75.15u 0 75.25u -4.5 95.15u -4.5 95.25u 0)
 
 * test mode off
 vten ten_s 0 0
@@ -18,7 +18,7 @@ vd0 d0_s 0 0
 
 .control
 save bmt out vdd
-tran 20n 175u 0 100n
+tran 20n 115u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata steps.dat v(bmt) v(out) v(vdd)

@@ -2,7 +2,7 @@
 .include fixture.spice
 
 * field, 1 V is 1 mT
-vbmt bmt 0 pwl(0 -4.5 35.15u -4.5 35.25u 1.45 555.25u 2.75 555.35u 4.5 585.15u 4.5 585.25u -1.45 1105.25u -2.75)
+vbmt bmt 0 pwl(0 -4.5 25.15u -4.5 25.25u 1.45 285.25u 2.75 285.35u 4.5 315.15u 4.5 315.25u -1.45 575.25u -2.75)
 
 * test mode off
 vten ten_s 0 0
@@ -16,7 +16,7 @@ vd0 d0_s 0 0
 
 .control
 save bmt out vdd
-tran 20n 1110u 0 100n
+tran 20n 580u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata trip.dat v(bmt) v(out) v(vdd)

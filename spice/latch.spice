@@ -47,6 +47,13 @@ xmsb_n1 srqb rst_n nqb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmsb_n2 nqb srq nqc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsb_n3 nqc rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* state holders, 100 fF each: ngspice's truncation check passes any charge error below
+* trtol x chgtol (7e-14 C), so a 2 fF latch node could flip within one time step at a clock edge
+* with nothing to reject the step (out fell 170 ns after CLK rose, slow_cold, one mismatch sample
+* of steps); 100 fF makes such a flip a rejected step
+xc_hq srq vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc_hqb srqb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * outputs: q = NOT srqb, qb = NOT srq
 xmoq_n q srqb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoq_p q srqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

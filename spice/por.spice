@@ -71,6 +71,9 @@ xnarmb vdd vss arm ready armb por_nand2
 xnrel vdd vss arm clamp rel_set por_nand2
 xnrelq vdd vss rel_set relb rstb por_nand2
 xnrelb vdd vss rstb ready relb por_nand2
+* 100 fF on the release latch for the reason given at the state latch (spice/latch.spice)
+xc_rel rstb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc_relb relb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * wire load (estimate)
 cw_ref ref vss 1f

@@ -23,8 +23,8 @@ import sys
 NO_TRIP_MT = 99.0
 NO_LATENCY_US = 1000.0
 STEP_WINDOW_S = 20e-6  # a switch later than this after a +-4.5 mT step is an error
-BRACKET_MT = 0.05  # an edge within this much of a ramp's first field (two periods of the
-                   # 0.025 mT/period ramps) is not bracketed by the ramp
+BRACKET_MT = 0.1  # an edge within this much of a ramp's first field (two periods of the trip
+                  # bench's 0.05 mT/period ramps) is not bracketed by the ramp
 LSB_MT = 0.1  # test DAC, mT-equivalent per code (design value)
 RAMP_SPAN_MT = (1.05, 2.95)  # the trip bench's ramps run 1.1 -> 2.9 mT in magnitude
 SUPPLY_MIN_V = 1.62  # the specification's lowest supply

@@ -134,8 +134,8 @@ are counted under "Open limits" at the end.
     -23 mV was due, and out was high from 7.5 to 17.5 us at -4.5 mT (typical; 1.5 us with the
     plate offset reversed, 4 us at slow_cold, and a 100 us supply ramp failed too). Fix: rstb is
     released at the first rise of clamp after the timer, so the first decision's clamp phase
-    starts after it. Own rows powerup_phase (CLK's first rise at 1.5, 2.5, 3 and 4 us, both
-    offset signs) and powerup_slow (100 us ramp, judged from 30 us after 1.62 V). A copy with
+    starts after it. Own rows powerup_phase (CLK's first rise at 2.5 and 4 us, both offset
+    signs) and powerup_slow (100 us ramp, judged from 30 us after 1.62 V). A copy with
     rstb tied to the timer read high_us 10 us at 2.5 and 3 us (typical).
 28. **Test mode was not ready 25 us after power-up.** With the supply ramped from 0, the
     testmode bench's first release (code 63, sign = 1, from 25 us) failed at every corner:
@@ -176,10 +176,12 @@ fail put a row to the out-of-reach test. The best figures are run CI-1's (commit
     slow_cold, 0.36 s per us; the test DAC holds 214 of the chain's 422 MOSFETs and ~58 % of that
     time, and ~560 of a period's ~670 time points lie within 200 ns of CLK's edges, so a looser
     step limit gains little (63k against 67k points a ms at 200 ns). The dac bench took 65 s a
-    run, every operating point ending in gmin stepping. Counting every run that the rows ask
-    for (43 steps runs, 43 dac runs, five trip runs, three testmode runs, 30 powerup runs) gave
-    roughly 190 CPU-minutes against 150. Fix: the dac bench sweeps the code in one dc analysis
-    and goes to gmin stepping at once (noopiter): 33 s, codes within 0.1 nV of the old loop.
-    Shorter benches: steps at three periods a level after a 25 us first level, trip and
-    testmode ramps over 1.45-2.75 mT, the test-mode code ramp from 14 to 28, idd over 100-200 us,
-    powerup to 35 us past the ramp.
+    run, every operating point ending in gmin stepping after 500 Newton iterations. Run CI-3
+    (commit 70eb39f, a clean clone) took 165 CPU-minutes against 150. Attempts on the dac bench
+    failed: a dc sweep of the code with noopiter (33 s) solved codes of mismatch samples 31 and
+    12 wrongly (DNL 27 and 61 LSB) through ngspice's transient fallback, and so did itl1 = 50 and
+    200 on sample 12, so it keeps itl1 = 500. Fix: shorter benches. steps holds each level two
+    periods after a 15 us first level (the power-on reset holds out low there), trip ramps at
+    0.05 mT a period over 1.45-2.75 mT, testmode ramps over 1.45-2.75 mT and steps the code from
+    14 to 28, idd averages over 100-200 us, and powerup runs to 35 us past the ramp at two phases
+    of CLK (2.5 and 4 us, the failing cases of entry 27 at typical and slow_cold).

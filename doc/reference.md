@@ -175,13 +175,13 @@ opens, where the evaluation sees half of a step.
 
 | bench | stimulus | run |
 |---|---|---|
-| trip | -4.5 mT to 35.2 us, ramp +1.45 to +2.75 mT over 35.25-555.25 us, +4.5 mT to 585.2 us, ramp -1.45 to -2.75 mT over 585.25-1105.25 us (0.025 mT a period) | 1110 us |
-| steps | -4.5 mT, then 0, +4.5, 0, -4.5 and 0 mT for three periods each, changes at 25.25, 55.25, 85.25, 115.25 and 145.25 us | 175 us |
+| trip | -4.5 mT to 25.2 us, ramp +1.45 to +2.75 mT over 25.25-285.25 us, +4.5 mT to 315.2 us, ramp -1.45 to -2.75 mT over 315.25-575.25 us (0.05 mT a period) | 580 us |
+| steps | -4.5 mT to 15.2 us (the power-on reset holds out low), then 0, +4.5, 0, -4.5 and 0 mT for two periods each, changes at 15.25, 35.25, 55.25, 75.25 and 95.25 us | 115 us |
 | testmode | -4.5 mT to 35.2 us, magnetic ramp +1.45 to +2.75 mT over 35.25-555.25 us with test mode off (out ends high), release at 0 mT with test_en = 1, sign = 1, code 63 over 555.25-575.25 us, then sign = 0 and the code from 14 to 28, one step every 40 us | 1175 us |
 | powerup | -4.5 mT throughout, from the supply ramp on | tramp + 35 us |
 | idd | 0 mT, test mode off, mean over 100-200 us (ten periods after ten from power-up) | 200 us |
 | ina | source at 0.3 V common mode through 5 kOhm a side (noiseless), each output loaded by 10 pF MIM with its top plate held at 0.3 V through 2 kOhm (clamp phase) or floating with 0.4 pF (evaluate phase) | op, dc, ac, noise |
-| dac | bias_plate, spin and the plate at 0 mT, tdac and inject, ina with its demodulator load. The code is swept 0-63 in one dc analysis at ph0 = 1 and again at ph0 = 0 | dc |
+| dac | bias_plate, spin and the plate at 0 mT, tdac and inject, ina with its demodulator load. Each of the 64 codes is solved at ph0 = 1 and ph0 = 0 | op |
 | startup | bias_cgm with an ina and its demodulator load on a supply ramped over tramp (1 us, 1 ms), beside a twin on a constant supply started at its operating point by .ic | tramp + 100 us |
 | resolve | bias_plate, bias_cgm, ina, demod, preamp, latch, state and clkgen as in the chain. A 5 kOhm source pair gives the 2.5 mV offset and a Hall voltage that flips sign with CLK. Strobes at 10, 30, 50 us ... set the state with -+300 uV; those at 20, 40, 60 us ... test it at 20-120 uV of either sign | 322 us |
 | latch | preamp and latch, inputs 10 pF through 10 kOhm at 0.3 V, strobe every 10 us, V_d -1, +0.1, -0.1, then +-1 mV | 116 us |
