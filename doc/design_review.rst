@@ -1,12 +1,15 @@
 Design review
 =============
 
-Three reviews have read shaft-trip. The review of the plan (R1-R10) read the specification, the
+Four reviews have read shaft-trip. The review of the plan (R1-R10) read the specification, the
 locked rows and the whole plan side by side, by reading only. A second reading of the plan
 (S1, S2) found two cases that were then checked against the benches as built. The review of the
 first cut (P1-P5) read the netlists of the whole chain, a clean-clone CI run (1828 s,
 SIGNOFF OPEN), the trip and steps waveforms at every corner, and a probe of the first 25 us of
-steps at typical and fast_hot. The fixes of P1-P4 are being built.
+steps at typical and fast_hot. The review of the blocks that fixed P1-P3 (V1-V5: preamp, latch,
+por, the ramped fixture and the benches resolve, offset and por) read them against the
+specification and ran block decks, power-up decks and the demodulator's charge sharing at the
+three corners and at crossings; it ran no whole-chain bench of its own.
 
 A case is blocking where it fails a binding row or lets a check pass a broken circuit, major
 where it leaves a requirement unchecked or takes most of a budget, and minor where it concerns
@@ -14,9 +17,11 @@ the form of the project.
 
 Every figure is transistor level on the schematic with estimated wire loads, since no layout is
 drawn yet. Run CI-1 is ``bash .ci/run`` on a clean clone of commit 510da7d, and run CI-2 is the
-same on commit 3d238a5, which repeated every figure of CI-1. A run marked sim is
-``signoff sim signoff/shaft_trip.toml BENCH`` on the same blocks. Three figures in a row are
-typical, slow_cold and fast_hot.
+same on commit 3d238a5, which repeated every figure of CI-1. Run CI-4 is the same on commit
+c0d8990 (SIGNOFF OPEN, 1186 s, 145 CPU-minutes). A run marked sim is
+``signoff sim signoff/shaft_trip.toml BENCH`` on the blocks of that commit, and scratch marks a
+copy of a bench's deck with one change. Three figures in a row are typical, slow_cold and
+fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -119,30 +124,80 @@ typical, slow_cold and fast_hot.
      - Power-up leaves the SR latch metastable (q at 1.25 V at typical, 1.56 V at fast_hot), the
        threshold carries no current, and the first CLK rise sets out at 5.004 us with no strobe.
      - blocking
-     - in work
-     - steps at every corner, out low through the first -4.5 mT level.
+     - Every whole-chain bench ramps vdd and IREF from 0. The SR latch has a dominant reset rstb
+       from a power-on reset (spice/por.spice). steps requires out low through the whole first
+       level.
+     - steps (CI-4): 0 errors at every corner and in 40 samples at slow_cold. Own rows por_* at
+       1 us and 1 ms ramps (CI-4): release 9.15 us after a 1 us ramp, at 1.17-1.36 V on a 1 ms
+       ramp.
    * - P2
      - At fast_hot every decision is high, even with a - b near -10 mV. a and b swing to -0.8 V
        at reset and +0.6 V at evaluation.
      - blocking
-     - in work
-     - Own row latch_resolves (0 wrong decisions). steps, trip and testmode at fast_hot.
+     - Cause: the StrongARM's kick on the floating a/b. A static preamplifier
+       (spice/preamp.spice) ahead of a StrongARM with a 40/0.5 um pair keeps every switching
+       node off a/b.
+     - Own row latch_resolves (CI-4): 0 wrong of 29 judged decisions at every corner, kick
+       0.28 / 0.16 / 0.44 mV. The first-cut latch in a copy of that bench: 7 wrong, kick 84 mV
+       at fast_hot (scratch). steps, trip and testmode met at fast_hot (CI-4).
    * - P3
      - b_sum is 0.750 mT at slow_cold (0.50 mT at typical process and -40 C), and b_op is
        0.013 mT inside its limit there.
      - blocking
-     - in work
-     - trip at every corner.
+     - Traced by one-factor staircase runs: the strobe's kick on a/b, turned differential by
+       amplifier outputs 130 mV apart (design notes, entry 23). Fixed by the preamplifier of P2.
+     - trip (CI-4): b_sum 0.000 / 0.000 / 0.000 mT at the 0.05 mT step, b_op 2.024 / 2.424 /
+       1.774 mT.
    * - P4
      - No row holds the amplifier linear at 1.62 V with the 2.5 mV plate offset at its input.
        The gain is 6.4 % low at slow_cold with 5 mV.
      - major
-     - in work
-     - Own row ina_linear on bench ina (sim): gain_dev_pct 1.00 / 1.66 / 0.83 %.
+     - Own row ina_linear: incremental gain at +-2.5 mV within 2 % of the gain at 0. The plan's
+       +5 mV budget stays open (pending ina_linearity).
+     - ina_linear (CI-4): 1.00 / 1.66 / 0.83 %.
    * - P5
      - Two review tables and two documents folders. Spice files open with header essays and
        ruled lines.
      - minor
-     - One doc/ folder with this one table. File heads are cut to a name line and ruled labels
-       made bare.
+     - One doc/ folder with this one table and doc/reference.md. File heads are cut to a name
+       line and ruled labels made bare.
      - The tree. Each edited netlist equals its earlier version with comments stripped.
+   * - V1
+     - The power-on reset released rstb ~5 us after the bias cell, whatever the clock's phase.
+       With CLK first rising at 2.5 us the first decision read +22 mV where -23 mV was due, and
+       out was high from 7.5 to 17.5 us at -4.5 mT (typical). A 100 us supply ramp failed too.
+     - blocking
+     - rstb is released at the first rise of clamp once the timer has run (two NAND latches),
+       so the first decision's clamp phase starts after the start-up.
+     - Own rows powerup_phase (CLK first rising at 2.5 and 4 us, either plate offset) and
+       powerup_slow (100 us ramp) (CI-4): 0 us high at every corner. With rstb tied to the
+       timer: 10 us high at 2.5 and 3 us (scratch, typical).
+   * - V2
+     - test_trip failed at every corner once the fixture ramped the supply: the DAC's 50 nA
+       reference lines start at the rails and need ~0.4 ms, so the release 25 us after
+       power-up never came.
+     - blocking
+     - testmode enters test mode after the magnetic ramp (555 us), with out high as the ramp
+       leaves it. The DAC's time from power-up stays open (pending tdac_powerup).
+     - test_trip (CI-4): -0.037 / -0.337 / +0.188 mT.
+   * - V3
+     - The preamplifier's input takes k from 0.998 to 0.931 / 0.938 / 0.921, against the plan's
+       k >= 0.96, and B_OP rose 4.3 % at typical.
+     - major
+     - R1 and R2 shortened from 3.2 to 3.0 um. k is re-budgeted at 0.92-0.94, and the model
+       must take k with the preamplifier in place (pending k_budget).
+     - b_op (CI-4): 2.024 mT at typical.
+   * - V4
+     - bench/latch.spice ran at ngspice's default tolerances and decided +-0.5 mV wrongly at
+       ss 1.98 V -40 C and ff 1.98 V -40 C (latch_errors 2).
+     - minor
+     - The chain's tolerances in bench/latch.spice, and in bench/offset.spice and
+       bench/por.spice, where the same defaults misled.
+     - latch (sim on c0d8990): 0 errors, 6.1 / 13.7 / 3.9 ns.
+   * - V5
+     - The preamplifier's comments claimed a gain of ~8 and 0.28 V of tail headroom; it was
+       5.3 / 4.6 / 6.2 and 0.26 V. The offset budget rested on 20 samples.
+     - minor
+     - Loads from 154 to 231 kOhm (gain 7.9 / 6.8 / 9.1 by DC sweep), comments as measured,
+       offset over 40 samples.
+     - offset (sim on c0d8990, 40 samples at slow_cold): 0.509 mV sigma, worst 1.23 mV.

@@ -115,7 +115,8 @@ are counted under "Open limits" at the end.
     0.000, 0.025 and 0.025 mT (typical, slow_cold, fast_hot; the ramp's step is 0.025 mT).
 24. **B_OP rose to 2.087 mT at typical with the preamplifier.** Its pair adds ~0.7 pF to each
     of a and b (0.3 pF for the old latch in reset), so k = C/(C + C_par) fell from ~0.97 to
-    0.92-0.94. Fix: R1 and R2 from 3.2 to 3.0 um, for B_OP 1.987 mT at typical.
+    0.92-0.94. Fix: R1 and R2 from 3.2 to 3.0 um, for B_OP 1.987 mT at typical (trip at 0.025 mT a
+    period, sim; 2.024 mT in run CI-4 at 0.05 mT a period).
 25. **Power-up rested on the operating point (finding P1).** The operating point left the SR
     latch metastable and the threshold network without current. Fix: every whole-chain bench
     ramps vdd and IREF from 0 (bench/fixture.spice), and the SR latch has a dominant reset
@@ -141,7 +142,7 @@ are counted under "Open limits" at the end.
     testmode bench's first release (code 63, sign = 1, from 25 us) failed at every corner:
     the DAC's unit gate lines, fed by 50 nA references, start at the rails and take ~0.4 ms.
     The dac bench, which starts from an operating point, cannot show it. Fix in the bench:
-    test mode now starts after the magnetic ramp (755 us), with out high as the ramp leaves it.
+    test mode now starts after the magnetic ramp (555 us), with out high as the ramp leaves it.
     The DAC's time from power-up stands open in signoff/pending (tdac_powerup).
 29. **Benches with ngspice's default tolerances decided wrong.** The first offset bench read
     -0.52 mV at slow_cold at the preamplifier input and -14.6 mV at the bare latch, where the
@@ -153,17 +154,6 @@ are counted under "Open limits" at the end.
     against ~8 in the design: the pair is not in deep weak inversion. Fix: 231 kOhm, gain 6.8,
     7.9 and 9.1 (slow_cold, typical, fast_hot), outputs at 0.33-0.58 V.
 
-## Open limits and attempts
-
-Attempts are counted from the first whole run that missed the limit (the first `signoff run`
-on the work tree, before commit 932c8bc; entry 18 is that run); three recorded attempts that
-fail put a row to the out-of-reach test. The best figures are run CI-1's (commit 510da7d).
-
-| limit | best figure (run CI-1, schematic) | attempts | note |
-|---|---|---|---|
-| chain hot: b_op, b_rp, function, test_trip, steps_operate at fast_hot (and typical at 120 C, stretch) | no transition | 1 (entry 19: the strobe moved to a pulse; it fixed the clamp's sample but not the hot decision) | entry 20: the latch's kickback |
-| b_sum at slow_cold | 0.750 mT (limit 0.3; typical 0.125) | 0 | grows when cold (0.50 mT at typical process, -40 C); not traced yet |
-| ina budgets (linearity, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row |
 31. **The kit's flip-flop reset the state in ngspice.** The first synchroniser of entry 27 was
     a sky130_fd_sc_hd__dfrtp_1. A 1 ms run of the chain at typical with the field alternating
     +-4.5 mT every five periods counted five false releases, out falling ~100 ns after a strobe or
@@ -185,3 +175,17 @@ fail put a row to the out-of-reach test. The best figures are run CI-1's (commit
     0.05 mT a period over 1.45-2.75 mT, testmode ramps over 1.45-2.75 mT and steps the code from
     14 to 28, idd averages over 100-200 us, and powerup runs to 35 us past the ramp at two phases
     of CLK (2.5 and 4 us, the failing cases of entry 27 at typical and slow_cold).
+
+## Open limits and attempts
+
+Attempts are counted from the first whole run that missed the limit (the first `signoff run`
+on the work tree, before commit 932c8bc; entry 18 is that run); three recorded attempts that
+fail put a row to the out-of-reach test. Figures are schematic, from run CI-4 (`bash .ci/run`
+on a clean clone of commit c0d8990) unless a row says otherwise.
+
+| limit | figure | attempts | note |
+|---|---|---|---|
+| chain hot: b_op, b_rp, function, test_trip, steps_operate at fast_hot | met: b_op 1.774 mT, function 0 errors, test_trip +0.188 mT | 2 (entry 19 fixed the clamp's sample only; entry 21 met it) | closed |
+| b_sum at slow_cold | met: 0.000 mT (0.750 in run CI-1) | 1 (entry 21, traced in entry 23) | closed |
+| ina budgets (linearity at 5 mV, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row |
+| k >= 0.96 | 0.921-0.938 (scratch) | 0 | re-budgeted at 0.92-0.94 (entry 24), pending k_budget |
