@@ -26,7 +26,7 @@ STEP_WINDOW_S = 20e-6  # a switch later than this after a +-4.5 mT step is an er
 BRACKET_MT = 0.1  # an edge within this much of a ramp's first field (two periods of the trip
                   # bench's 0.05 mT/period ramps) is not bracketed by the ramp
 LSB_MT = 0.1  # test DAC, mT-equivalent per code (design value)
-RAMP_SPAN_MT = (1.05, 2.95)  # the trip bench's ramps run 1.1 -> 2.9 mT in magnitude
+RAMP_SPAN_MT = (1.05, 2.95)  # the ramps of trip and testmode lie inside this, in magnitude
 SUPPLY_MIN_V = 1.62  # the specification's lowest supply
 POWER_ON_S = 30e-6  # out is valid this long after the supply first reaches SUPPLY_MIN_V
 RESOLVE_MARGIN_MV = 0.5  # decisions on a smaller |V(a) - V(b)| are not judged
@@ -92,6 +92,11 @@ def value_at(t, y, when):
             frac = (when - t[i - 1]) / (t[i] - t[i - 1])
             return y[i - 1] + frac * (y[i] - y[i - 1])
     return y[-1]
+
+
+def half_up(t, vdd):
+    """Index of the first sample at which the supply has reached half its final value."""
+    return next(i for i, v in enumerate(vdd) if v >= vdd[-1] / 2)
 
 
 def out_edges(cols):
@@ -175,8 +180,7 @@ def measure_steps(cols):
     errors = 0
     latency = 0.0
     # out must be low through the first level, from the moment the supply is half up
-    powered = next(i for i, v in enumerate(vdd) if v >= vdd[-1] / 2)
-    if any(out[i] >= vdd[i] / 2 for i in range(powered, len(t)) if t[i] <= segs[0][2]):
+    if any(out[i] >= vdd[i] / 2 for i in range(half_up(t, vdd), len(t)) if t[i] <= segs[0][2]):
         errors += 1
     state = -1  # low
     for k in range(1, len(segs)):
@@ -326,7 +330,7 @@ def measure_powerup(cols):
         raise MeasureError("the field is not -4.5 mT throughout: not the powerup bench")
     if vdd[0] > 0.1 * vdd[-1]:
         raise MeasureError(f"the supply starts at {vdd[0]:g} V: not a power-up")
-    half = next(t[i] for i, v in enumerate(vdd) if v >= vdd[-1] / 2)
+    half = t[half_up(t, vdd)]
     reached = [t[i] for i, v in enumerate(vdd) if v >= SUPPLY_MIN_V - 0.005]
     if not reached or reached[0] + POWER_ON_S >= t[-1]:
         raise MeasureError(f"the run ends before {POWER_ON_S * 1e6:g} us past {SUPPLY_MIN_V} V")
