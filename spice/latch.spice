@@ -1,6 +1,4 @@
 * latch: StrongARM decision and the SR latch that holds the chip's state
-* strobe high evaluates, strobe low resets; q = 1 when V(a) > V(b) at the strobe's rise and holds
-* through the reset; rstb low forces q = 0 and overrides the StrongARM
 .subckt latch vdd vss a b strobe rstb q qb
 
 * strobe inverter
@@ -35,7 +33,7 @@ xmio_bs sn rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmio_bp set_n ob vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmio_br set_n rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sr latch: srq = NAND(set_n, srqb), srqb = NAND(rst_n, srq, rstb)
+* sr latch: srq = NAND(set_n, srqb), srqb = NAND(rst_n, srq, rstb), so rstb low forces q = 0
 xmsq_p1 srq set_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsq_p2 srq srqb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsq_n1 srq set_n nq vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,10 +45,10 @@ xmsb_n1 srqb rst_n nqb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmsb_n2 nqb srq nqc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsb_n3 nqc rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* state holders, 100 fF each: ngspice's truncation check passes any charge error below
-* trtol x chgtol (7e-14 C), so a 2 fF latch node could flip within one time step at a clock edge
-* with nothing to reject the step (out fell 170 ns after CLK rose, slow_cold, one mismatch sample
-* of steps); 100 fF makes such a flip a rejected step
+* state holders, 100 fF each: ngspice accepts a time step whose charge error stays below
+* trtol x chgtol (7e-14 C), more than a 2 fF node's whole charge, and such a node flipped within
+* one step at a clock edge (out fell 170 ns after CLK rose, slow_cold, one mismatch sample of
+* steps); with 100 fF that sample and all 40 at slow_cold came out clean
 xc_hq srq vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc_hqb srqb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

@@ -176,6 +176,14 @@ are counted under "Open limits" at the end.
     14 to 28, idd averages over 100-200 us, and powerup runs to 35 us past the ramp at two phases
     of CLK (2.5 and 4 us, the failing cases of entry 27 at typical and slow_cold).
 
+33. **The state latch flipped within one time step.** Run CI-3 counted 2 step errors in
+    mismatch sample 39 at slow_cold: out fell 170 ns after CLK rose at 85 us with no set or
+    reset asserted, as srq and srqb swapped within one 0.7 ns step across the clamp's edge, and
+    the next decision restored it. ngspice accepts a step whose charge error stays below
+    trtol x chgtol (7e-14 C), more than a 2 fF node's whole charge. Fix: 100 fF MIM state holders
+    on srq and srqb and on the power-on reset's release latch. The sample (sim), all 40 samples
+    at slow_cold (sim) and run CI-4 came out clean.
+
 ## Open limits and attempts
 
 Attempts are counted from the first whole run that missed the limit (the first `signoff run`
