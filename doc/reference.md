@@ -96,13 +96,18 @@ In the evaluate phase a and b float and V(a) - V(b) = V_th(state) + 2 k A V_H, w
 amplifier offsets cancelled. V_th = I_th R1 (or R2), with I_th a 10 uA mirror of IREF and R1, R2
 res_high_po of ~690 Ohm. The state steers I_th into R1 or R2 only while the clamp is open.
 R3 || R4 (30 kOhm) put a and b at 0.26-0.34 V for the preamplifier's PMOS pair.
-k = C / (C + C_par) is 0.92-0.94, set mostly by the preamplifier's input capacitance.
+k = C / (C + C_par) is 0.931, 0.938 and 0.921 at typical, slow_cold and fast_hot, set mostly by
+the preamplifier's input capacitance (a step of the demodulator's input in a scratch deck, on
+the blocks of commit 70eb39f, whose preamplifier pair and latch input are those of c0d8990).
 
 ## Comparator (preamp, latch)
 
 A static preamplifier sits between a/b and the StrongARM, so nothing that switches touches the
 floating nodes. Its pfet_01v8 pair (200/1 um, bulks on the tail) runs in weak inversion from one
 copy of bias_cgm's unit (~3.9 uA) into 231 kOhm loads, with 1 pF on each output.
+
+The figures below come from a scratch dc sweep of the preamplifier alone at its input common
+mode (0.30, 0.34 and 0.26 V), with the loads of commit c0d8990, schematic.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -120,11 +125,12 @@ current apart from the preamplifier's tail.
 
 A copy of the bias cell's current feeds a supply detector: a replica PMOS of a quarter of the
 copy's W/L pulls against a sink of twice that current, which has headroom only once the supply
-is 1.15 V (fast_hot) to 1.36 V (slow_cold). From then a second copy charges a 0.9 pF timer for
+is high enough: on a 1 ms ramp rstb is released at 1.17 V (fast_hot) to 1.36 V (slow_cold), run
+CI-4. From then a second copy charges a 0.9 pF timer for
 about 5 us, and a trip inverter with a regenerative pull-up raises ready. Two NAND latches then
 raise rstb at the next rise of clamp (arm sets while clamp is low, rstb at its rise), so the
-first decision's clamp phase begins after the bias cell and the amplifier have started. Once ready is high the
-detector is off and only leakage remains (below 10 nA). A supply that collapses is not
+first decision's clamp phase begins after the bias cell and the amplifier have started. Once
+ready is high the detector is off and only leakage remains (5-7 nA, run CI-4). A supply that collapses is not
 detected (no brown-out re-arm).
 
 ## Clock generator (clkgen)
