@@ -184,8 +184,9 @@ fast_hot.
      - The preamplifier's input takes k from 0.998 to 0.931 / 0.938 / 0.921, against the plan's
        k >= 0.96, and B_OP rose 4.3 % at typical.
      - major
-     - R1 and R2 shortened from 3.2 to 3.0 um. k is re-budgeted at 0.92-0.94, and the model
-       must take k with the preamplifier in place (pending k_budget).
+     - R1 and R2 shortened from 3.2 to 3.0 um. k is re-budgeted at its value with the
+       preamplifier's 231 kOhm loads, 0.928 / 0.935 / 0.916 (scratch ac analysis on c0d8990),
+       and the model must take k with the preamplifier in place (pending k_budget).
      - b_op (CI-4): 2.024 mT at typical.
    * - V4
      - bench/latch.spice ran at ngspice's default tolerances and decided +-0.5 mV wrongly at

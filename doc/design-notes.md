@@ -115,7 +115,7 @@ are counted under "Open limits" at the end.
     0.000, 0.025 and 0.025 mT (typical, slow_cold, fast_hot; the ramp's step is 0.025 mT).
 24. **B_OP rose to 2.087 mT at typical with the preamplifier.** Its pair adds ~0.7 pF to each
     of a and b (0.3 pF for the old latch in reset), so k = C/(C + C_par) fell from ~0.97 to
-    0.92-0.94. Fix: R1 and R2 from 3.2 to 3.0 um, for B_OP 1.987 mT at typical (trip at 0.025 mT a
+    0.916-0.935 (scratch ac analysis, commit c0d8990). Fix: R1 and R2 from 3.2 to 3.0 um, for B_OP 1.987 mT at typical (trip at 0.025 mT a
     period, sim; 2.024 mT in run CI-4 at 0.05 mT a period).
 25. **Power-up rested on the operating point (finding P1).** The operating point left the SR
     latch metastable and the threshold network without current. Fix: every whole-chain bench
@@ -196,4 +196,4 @@ on a clean clone of commit c0d8990) unless a row says otherwise.
 | chain hot: b_op, b_rp, function, test_trip, steps_operate at fast_hot | met: b_op 1.774 mT, function 0 errors, test_trip +0.188 mT | 2 (entry 19 fixed the clamp's sample only; entry 21 met it) | closed |
 | b_sum at slow_cold | met: 0.000 mT (0.750 in run CI-1) | 1 (entry 21, traced in entry 23) | closed |
 | ina budgets (linearity at 5 mV, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row |
-| k >= 0.96 | 0.921-0.938 (scratch) | 0 | re-budgeted at 0.92-0.94 (entry 24), pending k_budget |
+| k >= 0.96 | 0.916-0.935 (scratch, commit c0d8990) | 0 | re-budgeted (entry 24), pending k_budget |

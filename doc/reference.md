@@ -96,9 +96,9 @@ In the evaluate phase a and b float and V(a) - V(b) = V_th(state) + 2 k A V_H, w
 amplifier offsets cancelled. V_th = I_th R1 (or R2), with I_th a 10 uA mirror of IREF and R1, R2
 res_high_po of ~690 Ohm. The state steers I_th into R1 or R2 only while the clamp is open.
 R3 || R4 (30 kOhm) put a and b at 0.26-0.34 V for the preamplifier's PMOS pair.
-k = C / (C + C_par) is 0.931, 0.938 and 0.921 at typical, slow_cold and fast_hot, set mostly by
-the preamplifier's input capacitance (a step of the demodulator's input in a scratch deck, on
-the blocks of commit 70eb39f, whose preamplifier pair and latch input are those of c0d8990).
+k = C / (C + C_par) is 0.928, 0.935 and 0.916 at typical, slow_cold and fast_hot, set mostly by
+the preamplifier's input capacitance (a scratch ac analysis at 10 kHz of demod with the clamp
+open, loaded by preamp and latch, on the blocks of commit c0d8990).
 
 ## Comparator (preamp, latch)
 
