@@ -1,8 +1,4 @@
 latch block bench: preamp and latch, decision time at 0.1 mV and sign at +-1 mV
-* a, b: 10 pF to vss through 10 kOhm from 0.3 V +- V_d/2; strobe k rises at 5 us + k x 10 us and
-* V_d is set 2.5 us before it (k = 0: -1 mV, 1: +0.1 mV, 2: -0.1 mV, 3..10: +1 +1 -1 +1 -1 -1 +1 -1 mV)
-* t_dec_ns: slower 0.1 mV decision, strobe at vdd/2 to q at vdd/2; latch_errors: wrong q 4 us after
-* each strobe and 4.5 us after its fall; idd_ua: preamp and latch over the last 8 periods
 .include ../spice/bias_cgm.spice
 .include ../spice/preamp.spice
 .include ../spice/latch.spice
@@ -10,7 +6,7 @@ latch block bench: preamp and latch, decision time at 0.1 mV and sign at +-1 mV
 
 vdd vdd 0 {vdd}
 vcm cm 0 0.3
-* differential input, 100 ns edges
+* V_d, set 2.5 us ahead of each strobe
 vd vd 0 pwl(0 -1m 12.4u -1m 12.5u 0.1m 22.4u 0.1m 22.5u -0.1m
 + 32.4u -0.1m 32.5u 1m 42.4u 1m 42.5u 1m 52.4u 1m 52.5u -1m 62.4u -1m 62.5u 1m
 + 72.4u 1m 72.5u -1m 82.4u -1m 82.5u -1m 92.4u -1m 92.5u 1m 102.4u 1m 102.5u -1m)

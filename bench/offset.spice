@@ -1,6 +1,4 @@
 offset: input offset of preamp and latch, from a slow ramp of V(a) - V(b) up and down
-* strobe every 1 us; V_d ramps -3 -> +3 mV over 120 strobes and back; offset_mv is the mean of the
-* V_d at the first rising and the first falling q edge of each ramp (the preamp's lag cancels)
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vcm cm 0 0.3
@@ -34,6 +32,7 @@ meas tran tup when v(q)=$&vh rise=1 > /dev/null
 meas tran tdn when v(q)=$&vh fall=1 > /dev/null
 meas tran vup find v(vd) at=$&tup > /dev/null
 meas tran vdn find v(vd) at=$&tdn > /dev/null
+* the mean of the two ramps' switching points cancels the preamplifier's lag
 let off = 1e3*(vup + vdn)/2
 echo "offset_mv = $&off"
 .endc

@@ -1,5 +1,4 @@
 powerup: the whole chain powering up at -4.5 mT (rows powerup_phase, powerup_slow)
-* the row sets the supply ramp (tramp), CLK's first rise (tfirst) and the plate offset (doff)
 .include fixture.spice
 
 vbmt bmt 0 -4.5

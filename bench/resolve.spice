@@ -1,7 +1,4 @@
 resolve: decisions of preamp and latch through the demodulator's source network
-* chain from the amplifier to the state: bias_plate, bias_cgm, ina, demod, preamp, latch, state,
-* clkgen; the plate is a 5 kOhm source pair with the 2.5 mV offset and a Hall voltage that flips
-* sign with the phase
 
 vdd vdd 0 {vdd}
 iiref iref 0 10u
@@ -24,6 +21,7 @@ vhall hall 0 pwl(0 -300u
 + 210.5u 300u 210.6u -50u 220.5u -50u 220.6u 300u 230.5u 300u 230.6u -58u 240.5u -58u 240.6u 300u
 + 250.5u 300u 250.6u -66u 260.5u -66u 260.6u 300u 270.5u 300u 270.6u -75u 280.5u -75u 280.6u 300u
 + 290.5u 300u 290.6u -90u 300.5u -90u 300.6u 300u 310.5u 300u 310.6u -120u)
+* plate stand-in: 5 kOhm a side, 2.5 mV offset, Hall voltage flipping sign with the phase
 vchop chop 0 pulse(-1 1 5u 5n 5n 4.995u 10u)
 vcm cm 0 0.3
 bsrc sp cm v = 2.5m + v(hall)*v(chop)
