@@ -61,7 +61,10 @@ Figures of run CI-4: `bash .ci/run` (`signoff run signoff/shaft_trip.toml`, whol
 clone of commit c0d8990 with an empty HOME, on this 8-core machine, 2026-12-23: wall time
 1186 s, 145 CPU-minutes (user and system). Every figure is transistor level, schematic with
 estimated wire loads (no layout is drawn yet); no model figure exists yet. Verdict: SIGNOFF
-OPEN, every failure in signoff/pending. Columns are the locked corners.
+OPEN, every failure in signoff/pending. Run CI-5, the same command on a clean clone of commit
+b21472e (documents and comments changed since c0d8990, and one helper of bench/post/chain.py),
+gave the same figure in every row and sample, SIGNOFF OPEN, in 1065 s and 129 CPU-minutes; the
+commits after it change comments only. Columns are the locked corners.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|

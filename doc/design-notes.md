@@ -174,7 +174,8 @@ are counted under "Open limits" at the end.
     periods after a 15 us first level (the power-on reset holds out low there), trip ramps at
     0.05 mT a period over 1.45-2.75 mT, testmode ramps over 1.45-2.75 mT and steps the code from
     14 to 28, idd averages over 100-200 us, and powerup runs to 35 us past the ramp at two phases
-    of CLK (2.5 and 4 us, the failing cases of entry 27 at typical and slow_cold).
+    of CLK (2.5 and 4 us, the failing cases of entry 27 at typical and slow_cold). Runs CI-4 and
+    CI-5 then took 145 and 129 CPU-minutes with the same figures.
 
 33. **The state latch flipped within one time step.** Run CI-3 counted 2 step errors in
     mismatch sample 39 at slow_cold: out fell 170 ns after CLK rose at 85 us with no set or
