@@ -15,7 +15,7 @@ vd0 d0_s 0 0
 .control
 save vdd#branch
 tran 20n 200u 0 100n
-* ten whole periods after 15 of settling
+* ten whole periods after ten from power-up
 meas tran iavg avg vdd#branch from=100u to=200u > /dev/null
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"
