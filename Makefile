@@ -3,28 +3,69 @@ SHELL := /bin/bash
 CONFIG := signoff/shaft_trip.toml
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff sizing pending clean
+.PHONY: sim test pytest signoff sizing pending clean crossings mismatch
 
 # The main job: the whole chain, transistors, at the typical corner; prints the trip points.
-sim:
+sim: extract
 	signoff sim $(CONFIG) trip --corner typical --samples 0 --at temp=27
 
-# The tests: the project's own measurement code, then the sign-off run, whole.
+# The tests: the project's own measurement code, then both sign-off runs, whole (the drawn
+# core, then the chain on the extracted core).
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
 	@mkdir -p build
 	@echo "== signoff/pending (open items, printed by CI)"; cat signoff/pending
-	@set -o pipefail; signoff run $(CONFIG) | tee build/signoff-run.log; \
-	  verdict=$$(tail -n 1 build/signoff-run.log); \
-	  case "$$verdict" in "SIGNOFF FAIL"*|"SIGNOFF ERROR"*|"") exit 1;; esac
+	@failed=0; for config in signoff/core.toml $(CONFIG); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config | tee $$log; \
+	  case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) failed=1;; esac; \
+	done; exit $$failed
 
 # gm/ID tables of the kit's 1.8 V devices (build/sizing/), the source of the device sizes.
 sizing:
 	$(PYTHON) sizing/gmid.py
+
+# Each block's shortest bench and the whole chain at the crossings, outside CI; three
+# simulations at once. The table is written whatever the verdict, then a failed run fails.
+crossings: extract
+	@mkdir -p build/crossings
+	@set -o pipefail; signoff run signoff/crossings.toml -j 3 --out build/crossings/signoff \
+	  | tee build/crossings/signoff-run.log; \
+	  $(PYTHON) bench/post/crossings_table.py build/crossings/signoff/report.json signoff/crossings.toml \
+	  > build/crossings/results.md || exit 2; cat build/crossings/results.md; \
+	  verdict=$$(tail -n 1 build/crossings/signoff-run.log); \
+	  case "$$verdict" in "SIGNOFF FAIL"*|"SIGNOFF ERROR"*|"") exit 1;; esac
+
+# The whole chain's switch points over 10 mismatch samples at slow_cold, outside CI: eleven
+# trip runs, about 40 CPU-minutes. temp=-40 is slow_cold's own; it folds the typical-only stretch
+# row bop_temperature into the nominal run (its verdict there means nothing), which would
+# otherwise add three runs at slow_cold.
+mismatch: extract
+	@mkdir -p build/mismatch
+	@signoff sim $(CONFIG) trip --corner slow_cold --at temp=-40 --samples 10 -j 3 \
+	  --out build/mismatch/signoff | tee build/mismatch/sim.log; status=$${PIPESTATUS[0]}; \
+	  for run in $$(ls -dv build/mismatch/signoff/spec/trip/*); do \
+	    echo "$${run##*/} $$(grep -h '_mt = ' $$run/post.log | tr '\n' ' ')"; \
+	  done | tee build/mismatch/samples.txt; exit $$status
+
+# The core drawn with gdstk (GDS is built, never committed), and its plot for the datasheet.
+.PHONY: layout extract core-plot
+layout:
+	@mkdir -p build/gds
+	$(PYTHON) layout/core.py build/gds/core.gds
+
+# Magic's extraction (signoff extract) with its parallel fingers merged: the netlist that both
+# configurations simulate
+extract: layout
+	signoff extract -D core_netlist= signoff/core.toml core
+	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
+
+core-plot: layout
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/plots/core.png
 
 clean:
 	rm -rf build

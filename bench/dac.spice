@@ -4,7 +4,7 @@
 .include ../spice/bias_plate.spice
 .include ../spice/spin.spice
 .include ../spice/bias_cgm.spice
-.include ../spice/ina.spice
+.include ../spice/core.spice
 .include models/hall_plate.spice
 
 * tight tolerances because 1 LSB is 3.1 uV on ~0.3 V nodes; itl1 = 500 because with 50 or 200
@@ -21,8 +21,6 @@ IREF iref 0 10u
 RIREF iref 0 100meg
 CIREF iref 0 1p
 XBP vddb 0 iref iplate ith idac bias_plate
-* stand-in for the threshold network, ~0.3 V
-RITH ith 0 30k
 
 * spinning matrix and plate at 0 mT, ph90 = ph0b
 XSP vddb 0 ph0 ph0b ph0b ph0 iplate pa pb pc pd inp_plate inn_plate spin
@@ -37,13 +35,9 @@ VMN dinn inn 0
 VMNP dinnp inn_plate 0
 XINJ 0 inp_plate inn_plate inp inn inject
 
-* amplifier and demodulator load
+* amplifier and demodulator load, clamp closed
 XCGM vddb 0 vbn vbp bias_cgm
-XINA vddb 0 inp inn outp outn vbp ina
-XC1 da outp sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-XC2 db outn sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
-RDA da 0 30k
-RDB db 0 30k
+XCORE vddb 0 inp inn vbp vddb vddb 0 ith outp outn da db core
 
 * digital inputs through 1 kOhm
 VTEN tens 0 {vdd}

@@ -1,13 +1,13 @@
-* ina block bench: bias_cgm + ina, plate-like sources, demodulator load
+* ina block bench: bias_cgm + core, plate-like sources, the preamplifier's input as load
 .include ../spice/bias_cgm.spice
-.include ../spice/ina.spice
+.include ../spice/core.spice
 vdd vdd 0 {vdd}
 
-* supply meters, bias cell and amplifier apart
+* supply meters, bias cell and core apart
 vmb vdd vddb 0
 vma vdd vdda 0
 xbias vddb 0 vbn vbp bias_cgm
-xina vdda 0 inp inn outp outn vbp ina
+xina vdda 0 inp inn vbp clamp vdda 0 ith outp outn a b core
 
 * plate-like source, 0.3 V common mode
 * noiseless, so noise_nv is the amplifier's own input noise
@@ -16,15 +16,16 @@ vin sp cm dc 0 ac 1
 rsp sp inp 5k noisy=0
 rsn cm inn 5k noisy=0
 
-* demodulator load
-* top plates held at 0.3 V (clamp phase) until the alter below floats them (evaluate phase)
-xc1 a outp sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-xc2 b outn sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+* clamp closed (clamp phase) until the alter below opens it (evaluate phase); state high
+vclamp clamp 0 {vdd}
+iith 0 ith 10u
+* preamplifier input and wiring
 cpa a 0 0.4p
 cpb b 0 0.4p
+* dc path for the floating top plates once the clamp opens
 vhold hold 0 0.3
-rha a hold 2k noisy=0
-rhb b hold 2k noisy=0
+rha a hold 1e12 noisy=0
+rhb b hold 1e12 noisy=0
 
 .control
 * figures from vectors only, since .meas lines print extra name = value lines
@@ -66,8 +67,7 @@ let nnv = inoise_spectrum[1] * 1e9
 echo "noise_nv = $&nnv"
 
 * evaluate phase, top plates floating
-alter rha=1e12
-alter rhb=1e12
+alter vclamp dc=0
 ac dec 40 1k 100meg
 let hm = mag(v(outp) - v(outn))
 let fr = real(frequency)

@@ -1,6 +1,6 @@
 * por bench: power-on reset beside bias_cgm on a ramped supply
 .include ../spice/bias_cgm.spice
-.include ../spice/ina.spice
+.include ../spice/core.spice
 .include ../spice/por.spice
 
 * ramped supply, one meter a block
@@ -9,7 +9,7 @@ vmb vdd vddb 0
 vma vdd vdda 0
 vmp vdd vddp 0
 xb vddb 0 vbn vbp bias_cgm
-xa vdda 0 inp inn op on vbp ina
+xa vdda 0 inp inn vbp clamp vdda 0 ith op on ca cb core
 xp vddp 0 vbp clamp rstb por
 
 * a few small gates on rstb
@@ -19,14 +19,11 @@ cl rstb 0 10f
 vck ck 0 pulse(0 1 0.15u 2n 2n 4.8u 10u)
 bclamp clamp 0 v = v(vdd) * v(ck)
 
-* plate-like sources at 0.3 V common mode and demodulator loads, as in the startup bench
+* plate-like sources at 0.3 V common mode, threshold current
 vcm cm 0 0.3
 rp cm inp 5k
 rn cm inn 5k
-xc1 ca op sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-xc2 cb on sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-rca ca cm 2k
-rcb cb cm 2k
+rith ith 0 30k
 
 * the ramp time as a node voltage, for the .control block
 vtr ptr 0 {tramp}

@@ -33,8 +33,7 @@ rplate iplate 0 5k
 ridac idac 0 30k
 xcg vdd 0 clk clkb ph0 ph0b ph90 ph90b clamp clampb strobe clkgen
 xcgm vdd 0 vbn vbp bias_cgm
-xina vdd 0 inp inn outp outn vbp ina
-xdm vdd 0 outp outn da db clamp clampb state stateb ith demod
+xcore vdd 0 inp inn vbp clamp state stateb ith outp outn da db core
 xpre vdd 0 da db vbp pa pb preamp
 xlt vdd 0 pa pb strobe rstb q qb latch
 xst vdd 0 q qb out outb state stateb state

@@ -1,18 +1,18 @@
 * startup bench: bias_cgm on a ramped supply beside a held-on twin
 .include ../spice/bias_cgm.spice
-.include ../spice/ina.spice
+.include ../spice/core.spice
 
 * ramped cell under test
 vr vddr 0 pwl(0 0 {tramp} {vdd})
 vmr vddr vddrb 0
 xbr vddrb 0 vbnr vbpr bias_cgm
-xar vddr 0 inpr innr opr onr vbpr ina
+xar vddr 0 inpr innr vbpr vddr vddr 0 ithr opr onr ar br core
 
 * twin, constant supply
 vt vddt 0 {vdd}
 vmt vddt vddtb 0
 xbt vddtb 0 vbnt vbpt bias_cgm
-xat vddt 0 inpt innt opt ont vbpt ina
+xat vddt 0 inpt innt vbpt vddt vddt 0 itht opt ont at bt core
 
 * plate-like sources at 0.3 V common mode, 5 kOhm a side
 vcm cm 0 0.3
@@ -21,15 +21,9 @@ rnr cm innr 5k
 rpt cm inpt 5k
 rnt cm innt 5k
 
-* demodulator loads, top plates held at 0.3 V through 2 kOhm
-xc1r ar opr sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-xc2r br onr sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-xc1t at opt sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-xc2t bt ont sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-rar ar cm 2k
-rbr br cm 2k
-rat at cm 2k
-rbt bt cm 2k
+* threshold current of the clamped demodulator
+rithr ithr 0 30k
+ritht itht 0 30k
 
 * the ramp time as a node voltage, for the .control block
 vtr ptr 0 {tramp}

@@ -9,7 +9,11 @@ SIGNOFF OPEN), the trip and steps waveforms at every corner, and a probe of the 
 steps at typical and fast_hot. The review of the blocks that fixed P1-P3 (V1-V5: preamp, latch,
 por, the ramped fixture and the benches resolve, offset and por) read them against the
 specification and ran block decks, power-up decks and the demodulator's charge sharing at the
-three corners and at crossings; it ran no whole-chain bench of its own.
+three corners and at crossings; it ran no whole-chain bench of its own. The review of the drawn
+core (D1-D4) read spice/core.spice, layout/core.py, layout/reduce.py, signoff/core.toml with
+bench/core.spice and the benches moved onto core, ran ``signoff run signoff/core.toml``, the core,
+ina and entry benches at the three corners, and a script that summed the extracted capacitance
+into a and b; it ran no whole-chain bench, no mismatch sample and no crossing.
 
 A case is blocking where it fails a binding row or lets a check pass a broken circuit, major
 where it leaves a requirement unchecked or takes most of a budget, and minor where it concerns
@@ -202,3 +206,32 @@ fast_hot.
      - Loads from 154 to 231 kOhm (gain 7.9 / 6.8 / 9.1 by DC sweep), comments as measured,
        offset over 40 samples.
      - offset (sim on c0d8990, 40 samples at slow_cold): 0.509 mV sigma, worst 1.23 mV.
+   * - D1
+     - bench/core.spice flipped the plate-equivalent signal on CLK, while the spinning matrix
+       flips on ph0, T_d later. The closed clamp stored part of the new phase, and core_bop read
+       1.9 / 4.2 / 3.3 % high (2.019 / 2.381 / 1.948 mT against 1.982 / 2.284 / 1.885 with ph0).
+     - major
+     - The source follows v(ph0).
+     - core (sim, extracted core): 1.982 / 2.284 / 1.885 mT.
+   * - D2
+     - Magic counts the metal4-metal3 overlap inside every MIM as wiring (84 aF/um2) on top of
+       the MIM device, 1.888 pF between o1n and o1p and 0.42 pF across C1 and C2. The
+       extracted amplifier reads about 4 % slow (f3db 234 / 289 kHz against 244 / 302 without
+       those elements, typical / fast_hot).
+     - minor
+     - No change to the extraction. The amplifier's bandwidth budget is judged on the schematic
+       figures, and the extracted ones are quoted beside them (signoff/pending ina_bandwidth).
+     - ina (sim, schematic and extracted core).
+   * - D3
+     - bench/ina.spice sank the threshold current that bias_plate sources, which put cm at
+       -0.32 V and the clamp switches at V_GS = +0.33 V while open.
+     - minor
+     - The source drives ith as bias_plate does.
+     - ina (sim): gain and gain_dev_pct unchanged, f3db 234.2 kHz at typical.
+   * - D4
+     - bench/entry.spice, the DAC's settling after test_en rises, was in no configuration, and
+       its final value was its own last sample, so it could not fail.
+     - major
+     - Own row tdac_entry (settle_us at most 120 us, the sequencer's 12-period wait, every
+       corner), and 1000 when the injection still moves 0.2 % in the last 20 us.
+     - entry (sim): 89.4 / 81.0 / 98.6 us.

@@ -2,11 +2,11 @@
 .subckt bias_cgm vdd vss vbn vbp
 
 * beta multiplier
-* unit 40/2 um at gm/ID 16 /V (0.10 uA/um); every ina PMOS copies its density
+* unit 40/2 um at gm/ID 16 /V (0.10 uA/um); every amplifier PMOS copies its density
 xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * four units, bulk on its own source so no body effect enters c
 xmp2 vbn vbp ns ns sky130_fd_pr__pfet_01v8 w=160 l=2 nf=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* R_B ~21 kOhm, the width of the ina loads
+* R_B ~21 kOhm, the width of the amplifier loads
 xrb vdd ns vss sky130_fd_pr__res_high_po w=1.41 l=90
 * L = 8 um holds c within 1 % over supply (2.5 % at L = 2)
 xmn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

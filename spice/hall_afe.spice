@@ -7,14 +7,13 @@ xcgm vdd vss vbn vbp bias_cgm
 xcg vdd vss clk clkb ph0 ph0b ph90 ph90b clamp clampb strobe clkgen
 xpor vdd vss vbp clamp rstb por
 
-* plate, test injection, amplifier
+* plate, test injection
 xsp vdd vss ph0 ph0b ph90 ph90b iplate a b c d inp_plate inn_plate spin
 xdac vdd vss idac test_en sign ph0 ph0b d5 d4 d3 d2 d1 d0 inp inp_plate inn inn_plate tdac
 xinj vss inp_plate inn_plate inp inn inject
-xina vdd vss inp inn outp outn vbp ina
 
-* demodulator, decision, state
-xdm vdd vss outp outn da db clamp clampb state stateb ith demod
+* amplifier and demodulator, decision, state
+xcore vdd vss inp inn vbp clamp state stateb ith outp outn da db core
 xpre vdd vss da db vbp pa pb preamp
 xlt vdd vss pa pb strobe rstb q qb latch
 xst vdd vss q qb out outb state stateb state

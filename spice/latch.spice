@@ -8,9 +8,10 @@ xmis_p stb strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * strongarm
 * tail 4/0.5 um holds the integration current to ~0.1-0.3 mA
 xmt tail stb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input pair 40/0.5 um (20 um2): ~2 mV of offset, divided by the preamplifier's gain of 7-9
-xm1 xa a tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
-xm2 xb b tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
+* input pair 80/0.5 um (40 um2): ~1.5 mV of offset, divided by the preamplifier's gain of 7-9;
+* the preamplifier's 1 pF outputs take its larger kick
+xm1 xa a tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32
+xm2 xb b tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=162.32 ps=162.32
 * cross-coupled pairs 8/0.5 and 2/0.5 um: 16/1 um PMOS made slow_cold 78 ns instead of 34 ns
 xm3 oa ob xa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm4 ob oa xb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

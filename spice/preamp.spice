@@ -4,11 +4,11 @@
 * tail: one copy of bias_cgm's 40/2 unit, ~3.9 uA
 xmt tail vbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* input pair: 200/1 um each (200 um2) for 0.59 mV pair offset, weak inversion at ~2 uA a side;
-* bulks on the tail in their own n-well: a/b sit at 0.26-0.34 V, and the tail keeps 0.27 V at
-* slow_cold only without body effect
-xm1 bp a tail tail sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=58 as=58 pd=400.6 ps=400.6
-xm2 ap b tail tail sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=58 as=58 pd=400.6 ps=400.6
+* input pair: 400/1 um each (400 um2), weak inversion at ~2 uA a side; 200 um2 left the
+* comparator at 0.83 mV sigma; bulks on the tail in their own n-well: a/b sit at 0.26-0.34 V,
+* and the tail keeps its headroom at slow_cold only without body effect
+xm1 bp a tail tail sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=116 as=116 pd=801.2 ps=801.2
+xm2 ap b tail tail sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=116 as=116 pd=801.2 ps=801.2
 
 * loads: 231 kOhm (172 um2, 0.16 % mismatch) put the outputs at 0.33-0.58 V and the gain at
 * 6.8-9.1 (slow_cold to fast_hot), which divides the StrongARM's offset; more would leave the

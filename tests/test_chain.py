@@ -37,7 +37,7 @@ def run(bench, path):
     return proc.returncode, figures
 
 
-# ---- trip -------------------------------------------------------------------------------
+# trip
 
 def trip_table(path, bop, brp, invert=False, edges=False):
     """The trip bench's field: -4.5 mT, ramp 1.1->2.9, +4.5, ramp -1.1->-2.9; out switches
@@ -150,7 +150,7 @@ def test_trip_wrong_stimulus_fails(tmp_path):
     assert run("trip", path)[0] != 0
 
 
-# ---- steps ------------------------------------------------------------------------------
+# steps
 
 def steps_table(path, delays, start_high=False, glitch_at=None):
     """Levels -4.5, 0, +4.5, 0, -4.5, 0 of 40 us; out follows the i-th +-4.5 step after
@@ -256,7 +256,7 @@ def test_steps_unknown_level_fails(tmp_path):
     assert run("steps", path)[0] != 0
 
 
-# ---- testmode ---------------------------------------------------------------------------
+# testmode
 
 def tm_table(path, bop, trip_code, release_works=True):
     names = ["time", "v(bmt)", "v(out)", "v(vdd)", "v(test_en)", "v(sign)"] + \
@@ -338,7 +338,7 @@ def test_testmode_first_code_trip_is_not_bracketed(tmp_path):
     assert fig["trip_err_mt"] == chain.NO_TRIP_MT
 
 
-# ---- resolve ----------------------------------------------------------------------------
+# resolve
 
 def resolve_table(path, vab_mv, flip=(), kick_mv=0.0):
     """CLK falls at 10 us + k x 10 us; V(a) - V(b) is vab_mv[k] through period k and q takes
@@ -408,7 +408,7 @@ def test_resolve_too_few_judged_fails(tmp_path):
     assert run("resolve", resolve_table(tmp_path / "r.dat", vab))[0] != 0
 
 
-# ---- powerup ----------------------------------------------------------------------------
+# powerup
 
 def powerup_table(path, ramp_s, pulses, end_s=60e-6, final=VDD):
     """Supply ramped from 0 to final over ramp_s at -4.5 mT; out is high during each

@@ -1,0 +1,101 @@
+"""Merge the parallel MOS fingers of Magic's extraction into one device with nf, as the
+schematic writes them, so the chain simulates 6 amplifier transistors instead of 92 fingers.
+Every other line (resistors, capacitors, wiring capacitance) is copied unchanged.
+
+usage: python3 layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
+"""
+import re
+import sys
+
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+AREAS = ("ad", "as", "pd", "ps")
+
+
+class ReduceError(Exception):
+    pass
+
+
+def parse_mos(line):
+    """(name, drain, gate, source, bulk, model, params) of an extracted MOS line, or None."""
+    fields = line.split()
+    if not fields or not fields[0].upper().startswith("X"):
+        return None
+    models = [i for i, f in enumerate(fields) if MOS.match(f)]
+    if not models:
+        return None
+    if models[0] != 5:
+        raise ReduceError(f"a MOS line without four terminals: {line.strip()}")
+    params = {}
+    for field in fields[6:]:
+        key, sep, value = field.partition("=")
+        if not sep:
+            raise ReduceError(f"unparsed parameter '{field}' in: {line.strip()}")
+        try:
+            params[key.lower()] = float(value)
+        except ValueError:
+            raise ReduceError(f"parameter '{field}' is not a number in: {line.strip()}")
+    for key in ("w", "l") + AREAS:
+        if key not in params:
+            raise ReduceError(f"no {key} in: {line.strip()}")
+    return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], params
+
+
+def reduce(lines):
+    """Lines of a netlist with every group of parallel fingers (same gate, bulk, model, l and
+    finger width, drain and source either way round) written as one device."""
+    groups, order, out = {}, [], []
+    for line in lines:
+        mos = parse_mos(line)
+        if mos is None:
+            out.append(("line", line))
+            continue
+        name, drain, gate, source, bulk, model, params = mos
+        key = (tuple(sorted((drain, source))), gate, bulk, model, params["l"], params["w"])
+        if key not in groups:
+            groups[key] = {"name": name, "drain": drain, "source": source, "fingers": 0,
+                           **{k: 0.0 for k in AREAS}}
+            order.append(key)
+            out.append(("mos", key))
+        group = groups[key]
+        group["fingers"] += 1
+        same = drain == group["drain"]
+        group["ad"] += params["ad"] if same else params["as"]
+        group["as"] += params["as"] if same else params["ad"]
+        group["pd"] += params["pd"] if same else params["ps"]
+        group["ps"] += params["ps"] if same else params["pd"]
+    result = []
+    for kind, item in out:
+        if kind == "line":
+            result.append(item)
+            continue
+        group = groups[item]
+        _, gate, bulk, model, length, width = item
+        n = group["fingers"]
+        result.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
+                      f"ad={group['ad']:.6g} pd={group['pd']:.6g} as={group['as']:.6g} "
+                      f"ps={group['ps']:.6g} w={width * n:.6g} l={length:.6g} nf={n}\n")
+    return result
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit(__doc__.strip().splitlines()[-1])
+    with open(argv[1]) as fh:
+        lines = fh.readlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise ReduceError(f"{argv[1]}: no .subckt, not an extracted netlist")
+    if any(line.startswith("+") for line in lines):
+        raise ReduceError(f"{argv[1]}: continuation lines are not read")
+    reduced = reduce(lines)
+    with open(argv[2], "w") as fh:
+        fh.writelines(reduced)
+    before = sum(1 for line in lines if parse_mos(line))
+    after = sum(1 for line in reduced if parse_mos(line))
+    print(f"reduce: {before} MOS fingers written as {after} devices")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except ReduceError as error:
+        sys.exit(f"reduce: {error}")

@@ -1,0 +1,73 @@
+"""Tests of layout/reduce.py, the merge of the extracted core's parallel fingers."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+SCRIPT = os.path.join(ROOT, "layout", "reduce.py")
+CASE = os.path.join(HERE, "cases", "reduce_core.spice")
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import reduce  # noqa: E402
+
+
+def devices(lines):
+    return [line.split() for line in lines if line.startswith("X")]
+
+
+def test_fingers_merge_with_drain_and_source_either_way():
+    with open(CASE) as fh:
+        out = reduce.reduce(fh.readlines())
+    mos = [d for d in devices(out) if "fet" in d[5]]
+    assert len(mos) == 2
+    merged = mos[0]
+    assert merged[1:5] == ["d", "g", "s", "b"]
+    params = dict(p.split("=") for p in merged[6:])
+    assert float(params["w"]) == 80 and float(params["nf"]) == 2 and float(params["l"]) == 2
+    assert float(params["ad"]) == pytest.approx(11.6)
+    assert float(params["as"]) == pytest.approx(5.8)
+    assert float(params["pd"]) == pytest.approx(80.58)
+
+
+def test_other_length_and_passives_kept():
+    with open(CASE) as fh:
+        out = reduce.reduce(fh.readlines())
+    assert any(line.startswith("X2 ") and "l=1 " in line for line in out)
+    assert "X3 d vss vss sky130_fd_pr__res_high_po_1p41 l=12.25\n" in out
+    assert "Cw0 d s 1.5e-15\n" in out
+    assert out[-1].startswith(".ends")
+
+
+def test_command_writes_file(tmp_path):
+    target = tmp_path / "out.spice"
+    run = subprocess.run([sys.executable, SCRIPT, CASE, str(target)], capture_output=True, text=True)
+    assert run.returncode == 0
+    assert "3 MOS fingers written as 2 devices" in run.stdout
+    assert target.read_text().count("nf=") == 2
+
+
+def test_missing_input_fails(tmp_path):
+    run = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none.spice"), str(tmp_path / "o")],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+
+
+def test_garbled_parameter_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt x d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 ad=x w=1 l=0.15\n.ends x\n")
+    run = subprocess.run([sys.executable, SCRIPT, str(bad), str(tmp_path / "o")], capture_output=True, text=True)
+    assert run.returncode != 0 and "not a number" in run.stderr
+
+
+def test_three_terminal_mos_fails():
+    with pytest.raises(reduce.ReduceError):
+        reduce.reduce(["X0 d g s sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=1 ps=1 w=1 l=0.15\n"])
+
+
+def test_not_a_netlist_fails(tmp_path):
+    text = tmp_path / "text.spice"
+    text.write_text("hello\n")
+    run = subprocess.run([sys.executable, SCRIPT, str(text), str(tmp_path / "o")], capture_output=True, text=True)
+    assert run.returncode != 0

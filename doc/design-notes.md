@@ -185,6 +185,90 @@ are counted under "Open limits" at the end.
     on srq and srqb and on the power-on reset's release latch. The sample (sim), all 40 samples
     at slow_cold (sim) and run CI-4 came out clean.
 
+## The drawn core
+
+Runs are `signoff run signoff/core.toml --only drc,lvs` on build/gds/core.gds from `make layout`;
+the device functions were first checked alone in small test cells in a scratch project.
+
+34. **Cut arrays off the grid.** The first centred contact arrays were biased by half a grid
+    step, so mcons and licons stood 5 nm outside their li1 strips (KLayout ct.4, Magic licon.1
+    on every contact). Fix: arrays centred without the bias.
+35. **Via pads against the neighbouring strap.** In the nfet test cell (0.15 um gate, strips
+    at 0.44 um pitch) a square 0.32 um met1 via pad came 0.135 um from the next strap (m1.2). Fix: via1 pads 0.26 um across the
+    strap and 0.32 um along it, which still meets the 0.085 um end enclosure.
+36. **Latch-up reach in the long rows (Magic LU.3).** With body taps at the row ends only, the
+    middle of the 64 um tail row and of the 32 um pair rows lay more than 15 um from an n-tap.
+    Fix: a tap column after every 7 fingers (9 for tail 2), so no p-diffusion is more than
+    11 um from a tap. The pair rows became ABBAABB|AABBAAB over their reverse, which keeps
+    them common-centroid.
+37. **Tail n-well left floating in LVS.** The met2 tracks spanned only +-18.5 um, so the tail
+    rows' end taps and outer strips landed their vias on no track: the well and half the
+    fingers were open. Fix: every row's tracks span at least the row.
+38. **npc spacing at the switch gates (npc.2).** Two 0.15 um gates contacted on the same side at
+    0.6 um pitch left 0.23 um between their npc shapes. Fix: npc drawn a full pitch wide at
+    narrow gates, so neighbours merge.
+39. **B_OP fell 8 % on the first extracted core.** core_bop read 1.862 / 2.199 / 1.798 mT
+    against 2.026 / 2.393 / 1.956 on the schematic (`signoff run signoff/core.toml`). The load
+    and common-mode resistors are drawn as two, four and four straight segments, and each
+    segment brings its own contact heads (about 278 Ohm at w = 1.41 um and 960 Ohm at
+    0.35 um in the kit's model), so R_L1 came out 4.5 % and R_L2 4.0 % high, and the gain with
+    them. Fix: segments of 12.25, 21.67 and 15.27 um, whose series totals equal the former
+    single bars within 0.03 % (hand deck at tt), written in spice/core.spice as drawn.
+    core_bop then read 2.019 / 2.385 / 1.946 mT.
+40. **The extracted core cost 23 % more CPU.** Magic writes each of the 92 amplifier fingers as
+    its own transistor, and steps at typical took 58 s against 47 s on the schematic, which
+    would have taken CI past its budget. Fix: layout/reduce.py merges parallel fingers (same
+    gate, bulk, model, length and finger width, drain and source either way round) into one
+    device with nf, as the schematic writes them, and keeps every other element. Both
+    configurations simulate that netlist (extracted = ...), which signoff matches against the
+    schematic. steps took 45 s, and core_bop moved by at most 0.005 mT against Magic's
+    netlist.
+41. **core_bop chopped on the wrong edge.** bench/core.spice first flipped the
+    plate-equivalent signal on CLK, while the spinning matrix flips on ph0, T_d later. The
+    closed clamp stored part of the new phase, and core_bop read 1.9 to 4.2 % high. Fix: the
+    source follows v(ph0) (1.982 / 2.284 / 1.885 mT, review case D1).
+
+Magic also counts the metal4-metal3 overlap inside each MIM as wiring capacitance on top of
+the MIM device (1.888 pF between o1n and o1p, 0.42 pF across C1 and C2, about 4 % of each).
+The extracted amplifier therefore reads about 4 % slow, and its bandwidth budget is judged on
+the schematic figures (review case D2).
+
+## Mismatch benches of the comparator's inputs
+
+Runs are `signoff sim signoff/shaft_trip.toml BENCH --corner slow_cold --samples 40 -j 3`.
+
+42. **The trial input of bench offset moved in 1 uV steps.** The bench holds da and db at a
+    trial V(a) - V(b) through the operating point, lets go before the strobe and bisects on the
+    decision. Its first cut set each node's absolute voltage with `alter`, and a value passed
+    through `$&` keeps about six significant digits, so the trial moved in 1 uV steps at 0.33 V.
+    Fix: a common-mode source and two differential sources in series, each altered by half the
+    trial. Cost also ruled the method. `.ic` with `alterparam` and `reset` took 0.35 s a trial at
+    slow_cold (the circuit is loaded again), and clkgen in the deck took 3.6 s for 10 trials
+    against 1.4 s with a source strobe of clkgen's edge (1.8 ns from 10 to 90 %).
+43. **Comparator offset over its budget at CI's draw.** Row latch_offset_mismatch read 0.827 mV
+    sigma on the extracted core (0.7 mV allowed). The first run, on the schematic core before
+    its resistors were split into segments, read 0.519 mV. Every change to a deck's device
+    list moves the draws, and three more sets of 40 samples read 0.611 to 0.805 mV (0.706 mV
+    pooled over all five). With only the preamplifier's 200/1 um pair mismatched (the other
+    devices at mult = 1e12, which scales the kit's mismatch term alone), CI's draw gives
+    0.710 mV, and with only the StrongARM's 40/0.5 um pair 0.312 mV. Loads and cross-coupled
+    pairs add less than 0.1 mV. Fix: the preamplifier's pair at 400/1 um (0.641 mV alone) and
+    the StrongARM's at 80/0.5 um, whose larger kick the preamplifier's 1 pF outputs take:
+    0.591 mV (offset, 40 samples at slow_cold, extracted core, sim on the work tree after
+    commit 66660b1). The StrongARM decides 0.1 mV in 7.2 / 15.4 / 4.5 ns (latch, sim). The
+    larger pair loads a and b with about 0.7 pF more, which lowered k by about 6 % and raised
+    core_bop from 1.982 to 2.100 mT at typical, so R1 and R2 went from 3.0 to 2.8 um
+    (core_bop 2.001 / 2.288 / 1.925 mT, extracted, sim).
+
+## Test entry
+
+The test DAC's injection settles within 1 % of its final value 89.4 / 81.0 / 98.6 us after
+test_en rises (bench entry, code 32, from the operating point; own row tdac_entry; sim on the
+work tree after commit 66660b1). The sequencer therefore waits 12 chopping periods (120 us)
+after test_en rises before the release (code 63, sign = 1, two periods), 21 us more than the
+slowest corner needs. After power-up the DAC's bias lines need about 0.4 ms (entry 28), so test
+mode is entered no earlier than 0.5 ms after the supply is up.
+
 ## Open limits and attempts
 
 Attempts are counted from the first whole run that missed the limit (the first `signoff run`
@@ -196,5 +280,19 @@ on a clean clone of commit c0d8990) unless a row says otherwise.
 |---|---|---|---|
 | chain hot: b_op, b_rp, function, test_trip, steps_operate at fast_hot | met: b_op 1.774 mT, function 0 errors, test_trip +0.188 mT | 2 (entry 19 fixed the clamp's sample only; entry 21 met it) | closed |
 | b_sum at slow_cold | met: 0.000 mT (0.750 in run CI-1) | 1 (entry 21, traced in entry 23) | closed |
-| ina budgets (linearity at 5 mV, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row |
+| ina budgets (linearity at 5 mV, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row; their cost is below |
 | k >= 0.96 | 0.916-0.935 (scratch, commit c0d8990) | 0 | re-budgeted (entry 24), pending k_budget |
+| latch_offset_mismatch (0.7 mV sigma at slow_cold) | met: 0.591 mV (0.827 before), extracted core (sim, work tree) | 1 (entry 43) | closed |
+
+The amplifier's budget misses cost no binding row. The slowest corner (201 kHz in the clamp
+phase at slow_cold) settles to exp(-2 pi 201 kHz x 4.8 us) = 0.23 % of a step in one
+evaluation phase, about 0.006 mT of B_OP, and the chain's b_op at slow_cold (2.424 mT, run
+CI-4) already contains it, 0.376 mT inside its limit. The wider bandwidth (344 kHz floating) and
+the 7.60 nV/rtHz at fast_hot raise the noise at the switch point by about 1.24 over typical
+(1.11 for the root of the bandwidth against 278.8 kHz, 1.12 for the density against 6.80), which
+the stretch row noise will show once the model exists. The 260 uA at fast_hot
+make the whole chain draw 409.3 uA there (sim of bench idd at fast_hot on the work tree after
+commit 66660b1), against the specification's 410 uA, which it states at typical only (323.8 uA,
+run CI-4). The gain at 5 mV of input (3.7-6.4 % low) lies beyond the 2.5 mV plate offset, for
+which own row ina_linear holds within 2 %.
+
