@@ -41,16 +41,18 @@ crossings: extract
 	  case "$$verdict" in "SIGNOFF FAIL"*|"SIGNOFF ERROR"*|"") exit 1;; esac
 
 # The whole chain's switch points over 10 mismatch samples at slow_cold, outside CI: eleven
-# trip runs, about 40 CPU-minutes. temp=-40 is slow_cold's own; it folds the typical-only stretch
-# row bop_temperature into the nominal run (its verdict there means nothing), which would
-# otherwise add three runs at slow_cold.
+# trip runs, about 40 CPU-minutes, then the power-on reset's bench at both ramps (2 minutes).
+# temp=-40 is slow_cold's own; it folds the typical-only stretch row bop_temperature into the
+# nominal run (its verdict there means nothing), which would otherwise add three runs.
 mismatch: extract
 	@mkdir -p build/mismatch
 	@signoff sim $(CONFIG) trip --corner slow_cold --at temp=-40 --samples 10 -j 3 \
 	  --out build/mismatch/signoff | tee build/mismatch/sim.log; status=$${PIPESTATUS[0]}; \
 	  for run in $$(ls -dv build/mismatch/signoff/spec/trip/*); do \
 	    echo "$${run##*/} $$(grep -h '_mt = ' $$run/post.log | tr '\n' ' ')"; \
-	  done | tee build/mismatch/samples.txt; exit $$status
+	  done | tee build/mismatch/samples.txt; [ $$status -eq 0 ] || exit $$status
+	@set -o pipefail; signoff sim $(CONFIG) por --corner slow_cold --samples 10 --at tramp=1u,1m -j 3 \
+	  --out build/mismatch/por | tee build/mismatch/por.log
 
 # The core drawn with gdstk (GDS is built, never committed), and its plot for the datasheet.
 .PHONY: layout extract core-plot

@@ -71,7 +71,11 @@ It is 1.31 at typical and 1.29 at slow_cold and fast_hot. The cell draws 3.9 uA 
 fast_hot. While the cell is off, the weak pull-up lifts sx and xms3 pulls vbp down. Once vbn is
 up, xms2 sinks ~4 uA and holds sx at 6 mV, so the start-up draws only the pull-up's current.
 
-## Amplifier (ina)
+## Core: amplifier (core)
+
+The amplifier and the demodulator are one leaf cell, core (spice/core.spice), which is drawn
+and simulated extracted (see Layout below).
+
 
 Every PMOS of the amplifier is a copy of bias_cgm's mp1 (40/2 um, gm/ID 16 /V) at its current
 density. A pair of N units then has gm = N c / R_B, and
@@ -79,14 +83,14 @@ A = (N1 c R_L1 / R_B)(N2 c R_L2 / R_B) is a resistor ratio.
 
 | stage | pair | current | load | gain | output common mode |
 |---|---|---|---|---|---|
-| 1 | 14 units a side, gm 0.86 mS | 54 uA a side | R_L1 ~6.1 kOhm | 5.31 | 0.33 V |
+| 1 | 14 units a side, gm 0.86 mS | 54 uA a side | R_L1 ~6.2 kOhm | 5.31 | 0.33 V |
 | 2 | 9 units a side, gm 0.55 mS | 35 uA a side | R_L2 ~21 kOhm | 11.5 | 0.73 V (0.55-0.93 V) |
 
 At typical A = 61.1 with 177 uA. C_B across the stage-1 outputs sets the dominant pole
 1/(2 pi R_L1 2 C_B) near 280 kHz, and the stage-2 pole with the demodulator's 10 pF lies near
 0.7 MHz. The input pair's thermal noise is ~5.5 nV/rtHz of the 6.8 nV/rtHz input noise.
 
-## Demodulator (demod)
+## Core: demodulator (core)
 
 Two 10 pF MIM capacitors (C1, C2) couple the amplifier's outputs to the floating nodes a and b,
 after "A Highly Sensitive CMOS Digital Hall Sensor for Low Magnetic Field Applications",
@@ -94,20 +98,27 @@ section 3.2. In the clamp phase a and b are tied to the threshold nodes p and q,
 V(a) - V(b) = +V_th (state 1) or -V_th (state 0) while C1 and C2 store the phase-90 output.
 In the evaluate phase a and b float and V(a) - V(b) = V_th(state) + 2 k A V_H, with plate and
 amplifier offsets cancelled. V_th = I_th R1 (or R2), with I_th a 10 uA mirror of IREF and R1, R2
-res_high_po of ~690 Ohm. The state steers I_th into R1 or R2 only while the clamp is open.
-R3 || R4 (30 kOhm) put a and b at 0.26-0.34 V for the preamplifier's PMOS pair.
-k = C / (C + C_par) is 0.928, 0.935 and 0.916 at typical, slow_cold and fast_hot, set mostly by
-the preamplifier's input capacitance (a scratch ac analysis at 10 kHz of demod with the clamp
-open, loaded by preamp and latch, on the blocks of commit c0d8990).
+res_high_po of ~655 Ohm. The state steers I_th into R1 or R2 only while the clamp is open.
+R3 || R4 (32 kOhm) put a and b at 0.26-0.34 V for the preamplifier's PMOS pair.
+k = C / (C + C_par) was 0.928, 0.935 and 0.916 at typical, slow_cold and fast_hot with the
+preamplifier's earlier 200/1 um pair (a scratch ac analysis at 10 kHz with the clamp open, on
+the blocks of commit c0d8990). Its 400/1 um pair lowers k by about 6 % more, an estimate from
+the rise of the operate point that it caused (core_bop 1.982 to 2.100 mT at typical), for
+which R1 and R2 were shortened from 3.0 to 2.8 um.
+
+Load and common-mode resistors are written as the straight segments that are drawn (2 x 12.25,
+4 x 21.67 and 4 x 15.27 um), because each segment carries its own contact heads; their series
+totals equal single bars of 25.7, 90.3 and 64 um within 0.03 %.
 
 ## Comparator (preamp, latch)
 
 A static preamplifier sits between a/b and the StrongARM, so nothing that switches touches the
-floating nodes. Its pfet_01v8 pair (200/1 um, bulks on the tail) runs in weak inversion from one
+floating nodes. Its pfet_01v8 pair (400/1 um, bulks on the tail) runs in weak inversion from one
 copy of bias_cgm's unit (~3.9 uA) into 231 kOhm loads, with 1 pF on each output.
 
 The figures below come from a scratch dc sweep of the preamplifier alone at its input common
-mode (0.30, 0.34 and 0.26 V), with the loads of commit c0d8990, schematic.
+mode (0.30, 0.34 and 0.26 V), with the loads and the 200/1 um pair of commit c0d8990,
+schematic; the wider pair has not been swept.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -115,7 +126,12 @@ mode (0.30, 0.34 and 0.26 V), with the loads of commit c0d8990, schematic.
 | preamplifier output common mode | 0.45 V | 0.33 V | 0.58 V |
 | tail headroom (V_SD) | 0.63 V | 0.27 V | 1.02 V |
 
-The StrongARM (40/0.5 um pair, 8/0.5 um PMOS and 2/0.5 um NMOS cross-coupled pairs, 4/0.5 um
+The comparator's input offset is 0.591 mV sigma over 40 samples at slow_cold (bench offset,
+own row latch_offset_mismatch; the preamplifier's pair gives most of it). The StrongARM decides
+0.1 mV in 7.2 / 15.4 / 4.5 ns (bench latch, typical / slow_cold / fast_hot); both are sims on
+the work tree after commit 66660b1.
+
+The StrongARM (80/0.5 um pair, 8/0.5 um PMOS and 2/0.5 um NMOS cross-coupled pairs, 4/0.5 um
 tail) evaluates while strobe is high and resets all its nodes to vss while strobe is low. Two
 NANDs of equal size turn oa and ob into the active-low reset and set of an SR latch, which is
 the chip's state. rstb low forces q = 0 and blocks both NANDs. The comparator draws no static
@@ -170,6 +186,22 @@ The current Ix = (I_a - I_c)/2 gives V(b) - V(d) = S_I Ix B, and Iy = (I_b - I_d
 V(c) - V(a) = S_I Iy B. The offset appears as V(b) - V(d) = V(a) - V(c) = -I dR / 4 in both
 phases.
 
+## Layout (layout/core.py)
+
+core is drawn with gdstk (`make layout`, build/gds/core.gds, 213 x 489 um): C_B's two plates at
+the top, the stage-1 pair in two rows, both tails, the stage-2 pair in two rows, then the load,
+common-mode and threshold resistors and the four switches, with C1 and C2 on either side of the
+resistors. The stage-1 pair is common-centroid (ABBAABB|AABBAAB over its reverse). The stage-2
+pair, 9 fingers a row, is common-centroid in x and about 5 um apart in y. Resistors are
+interleaved ABBA between dummies shorted to vss, and the switches are two mirrored pairs sharing
+p and q. Only vss taps the substrate, and each pair has its own n-well on its tail node. The
+drawing is symmetric about one vertical axis, and the ports are labelled on metal2 or metal3.
+
+`make extract` runs Magic's extraction through signoff (capacitance only) and merges the
+parallel fingers into one device with nf (layout/reduce.py). Both configurations simulate that
+netlist. `signoff run signoff/core.toml` checks it: zero errors in the kit's KLayout deck and
+in Magic's rules, an LVS match, and row core_bop. doc/plots/core.png is made by `make core-plot`.
+
 ## Testbenches
 
 The whole-chain decks (trip, steps, testmode, idd, powerup) include bench/fixture.spice. It ramps
@@ -186,13 +218,17 @@ opens, where the evaluation sees half of a step.
 | testmode | -4.5 mT to 35.2 us, magnetic ramp +1.45 to +2.75 mT over 35.25-555.25 us with test mode off (out ends high), release at 0 mT with test_en = 1, sign = 1, code 63 over 555.25-575.25 us, then sign = 0 and the code from 14 to 28, one step every 40 us | 1175 us |
 | powerup | -4.5 mT throughout, from the supply ramp on | tramp + 35 us |
 | idd | 0 mT, test mode off, mean over 100-200 us (ten periods after ten from power-up) | 200 us |
-| ina | source at 0.3 V common mode through 5 kOhm a side (noiseless), each output loaded by 10 pF MIM with its top plate held at 0.3 V through 2 kOhm (clamp phase) or floating with 0.4 pF (evaluate phase) | op, dc, ac, noise |
-| dac | bias_plate, spin and the plate at 0 mT, tdac and inject, ina with its demodulator load. Each of the 64 codes is solved at ph0 = 1 and ph0 = 0 | op |
-| startup | bias_cgm with an ina and its demodulator load on a supply ramped over tramp (1 us, 1 ms), beside a twin on a constant supply started at its operating point by .ic | tramp + 100 us |
-| resolve | bias_plate, bias_cgm, ina, demod, preamp, latch, state and clkgen as in the chain. A 5 kOhm source pair gives the 2.5 mV offset and a Hall voltage that flips sign with CLK. Strobes at 10, 30, 50 us ... set the state with -+300 uV; those at 20, 40, 60 us ... test it at 20-120 uV of either sign | 322 us |
+| ina | bias_cgm and core, source at 0.3 V common mode through 5 kOhm a side (noiseless), 10 uA into ith, 0.4 pF on a and b for the preamplifier. The clamp is closed (clamp phase), then opened for the floating ac run | op, dc, ac, noise |
+| core | bias_plate, bias_cgm, clkgen, core and preamp as in the chain, state low. A 2.5 kOhm source pair gives the 2.5 mV offset and 31 uV/mT whose sign follows ph0; the field steps 0.1 mT a period from 1.0 mT after three periods | 250 us |
+| dac | bias_plate, spin and the plate at 0 mT, tdac and inject, core with its clamp closed. Each of the 64 codes is solved at ph0 = 1 and ph0 = 0 | op |
+| entry | as dac, code 32 and ph0 high; test_en rises at 20 us | 420 us |
+| startup | bias_cgm and core (clamp closed) on a supply ramped over tramp (1 us, 1 ms), beside a twin on a constant supply started at its operating point by .ic | tramp + 100 us |
+| resolve | bias_plate, bias_cgm, core, preamp, latch, state and clkgen as in the chain. A 5 kOhm source pair gives the 2.5 mV offset and a Hall voltage that flips sign with CLK. Strobes at 10, 30, 50 us ... set the state with -+300 uV; those at 20, 40, 60 us ... test it at 20-120 uV of either sign | 322 us |
 | latch | preamp and latch, inputs 10 pF through 10 kOhm at 0.3 V, strobe every 10 us, V_d -1, +0.1, -0.1, then +-1 mV | 116 us |
-| offset | preamp and latch, strobe every 1 us, V_d ramped -3 to +3 mV over 120 strobes and back | 244 us |
-| por | bias_cgm with its ina load and por on a supply ramped over tramp (1 us, 1 ms), clamp as clkgen makes it | tramp + 110 us |
+| offset | bias_plate, bias_cgm, core with the clamp open, preamp and latch, the plate's 5 kOhm source and offset. The operating point holds da and db at a trial V(a) - V(b) through bench switches that let go at 0.55 ns, and a strobe with clkgen's edge follows; ten trials bisect +-4 mV | 10 x 60 ns |
+| threshold | bias_plate, bias_cgm, core with the clamp closed and preamp, state high and then low | 2 op |
+| clamp | bias_plate, bias_cgm, clkgen, core, preamp, latch and por's clamp load; amplifier inputs held; the clamp opens as clkgen makes it | 0.8 us |
+| por | bias_cgm with core and por on a supply ramped over tramp (1 us, 1 ms), clamp as clkgen makes it | tramp + 110 us |
 | clkgen | clk and clkb at 100 kHz through 1 kOhm with 5 ns edges, rising at 1, 11 and 21 us. Loads are the gates of the spinning matrix, the DAC's steering switches, two clamp switches and the latch | 22 us |
 
 | figure | meaning |
@@ -209,7 +245,11 @@ opens, where the evaluation sees half of a step.
 | powerup.valid_high_us | time out is high from 30 us after the supply first reaches 1.62 V |
 | latch.t_dec_ns | slower 0.1 mV decision, strobe to q at vdd/2 |
 | latch.latch_errors, idd_ua | wrong q 4 us after each strobe and 4.5 us after its fall, and the mean current of preamp and latch |
-| offset.offset_mv | mean of V_d at the first q rise of the up ramp and the first q fall of the down ramp |
+| offset.offset_mv | mean of the two V(a) - V(b) at the strobe that bracket the decision's change (1000 outside +-4 mV) |
+| threshold.asym_mv | (V(a) - V(b) with state high + V(a) - V(b) with state low) / 2 |
+| clamp.step_mv | V(a) - V(b) 0.5 us after the clamp falls minus 5 ns before |
+| core.bop_mt | field at which V(a) - V(b), 20 ns before each strobe, crosses zero, interpolated between levels |
+| entry.settle_us, inject_uv | time after test_en rises until the injection stays within 1 % of its value at 420 us (1000 when it still moves 0.2 % over the last 20 us), and that value |
 | por.release_us, vdd_release_v | rstb's rise through vdd/2 after the end of the ramp (negative: before it, 1000: never), and vdd then |
 | por.low_ok, held_ok | 1 when rstb stayed low from vdd = 0.5 V until the bias cell reached half its current, and 1 when it stayed high after its release |
 | por.idd_ua | por's mean current over the last 20 us |
@@ -219,7 +259,7 @@ opens, where the evaluation sees half of a step.
 | ina.gain_dev_pct | the larger of abs(g(+2.5 mV) / g(0) - 1) and abs(g(-2.5 mV) / g(0) - 1) in percent, each slope g over +-0.5 mV |
 | ina.f3db_khz, f3db_float_khz | -3 dB point against the 1 kHz gain, top plates held and floating |
 | ina.noise_nv | input noise at 50 kHz, nV/rtHz, top plates held |
-| ina.idd_ua, outcm_v | ina and bias_cgm current, output common mode |
+| ina.idd_ua, outcm_v | amplifier and bias_cgm current, output common mode |
 | dac.dnl_lsb, inl_lsb, inl_mid_lsb | end-point DNL and INL over all codes, INL over codes 10-30, from half the difference of V(inp) - V(inn) between the chop states |
 | dac.lsb_uv, lsb_mt | mean LSB |
 | dac.plate_share_pct | part of the injected voltage across the plate at code 20, against code 0 |
