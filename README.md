@@ -12,8 +12,9 @@ Hall voltage (0.1 mT a code), so a tester finds the trip point with no magnet. T
 that of "A Highly Sensitive CMOS Digital Hall Sensor for Low Magnetic Field Applications"
 (Sensors, 2012), sections 3.1 (switched Hall plate) and 3.2 (signal conditioner).
 
-Every analog block is transistors, and the chain meets its locked rows at the three corners as
-a schematic. The drawn core, the Python model, the sequencer and the datasheet come next; all
+Every analog block is transistors. The amplifier and the demodulator form one drawn cell, core,
+and every chain row runs on its extracted netlist; the chain meets its locked rows at the three
+corners and at the crossings. The Python model, the sequencer and the datasheet come next; all
 that is not built or not met stands in `signoff/pending`, which CI prints.
 
 ## Block diagram
@@ -25,9 +26,9 @@ that is not built or not met stands in `signoff/pending`, which CI prints.
                                               | inp_plate/inn_plate   (ph0/ph90 delayed by T_d,
   tdac (6 b, bipolar, chopped by ph0) ---> inject (R_inj in series)    clamp, strobe)
                                               | inp/inn
-                   bias_cgm (constant-gm + start-up) ---> ina (2 resistive PMOS pairs, A ~ 60)
-                        |                     | outp/outn
-                        |  demod (C1 C2 10 pF MIM, clamp M1 M2, R1..R4, I_th steered by state)
+                   bias_cgm (constant-gm + start-up) ---> core: amplifier (2 resistive PMOS pairs,
+                        |                     |   A ~ 60) and demodulator (C1 C2 10 pF MIM, clamp
+                        |                     |   switches, R1..R4, I_th steered by state), drawn
                         |                     | a/b (floating in evaluation)
                         +---> preamp (static PMOS pair, gain 7-9)
                         |                     | pa/pb
@@ -40,12 +41,14 @@ One block a file in `spice/` (hand-written subcircuits, a reason beside each dev
 `bench/models/hall_plate.spice` the bench plate: 310 V/AT, 2.5 mV offset, 800 ppm/K, 5 kOhm).
 `bench/post/` holds the project's own measurements (trip points, step errors, test-mode trip,
 decisions against the comparator's input, power-up, DAC linearity), tested in `tests/`.
-`sizing/gmid.py` sweeps gm/ID tables from the kit. `doc/` holds the design notes
+`layout/core.py` draws the core with gdstk and `layout/reduce.py` merges the parallel fingers
+of its extraction. `sizing/gmid.py` sweeps gm/ID tables from the kit. `doc/` holds the design notes
 (`doc/design-notes.md`, failures met with cause and fix), the reference of the blocks and
 testbenches (`doc/reference.md`) and the review table (`doc/design_review.rst`), and later the
 datasheet.
 
-Ports follow the plan's table but for these choices. bias_plate also gives ith and idac (the
+Ports follow the plan's table but for these choices. ina and demod are folded into core
+(`vdd vss inp inn vbias clamp state stateb ith outp outn a b`), the one leaf that is drawn. bias_plate also gives ith and idac (the
 threshold current and the DAC reference are IREF mirrors made beside the plate current). inject
 is the two R_inj alone (`vss inp_plate inn_plate inp inn`). tdac's four outputs are the four
 injection nodes (`inp inp_plate inn inn_plate`), since the chop steers each current between the
@@ -57,38 +60,45 @@ as the clamp closes (doc/design-notes.md, entry 19). Two blocks are added: pream
 
 ## Results
 
-Figures of run CI-4: `bash .ci/run` (`signoff run signoff/shaft_trip.toml`, whole) on a clean
-clone of commit c0d8990 with an empty HOME, on this 8-core machine, 2026-12-23: wall time
-1186 s, 145 CPU-minutes (user and system). Every figure is transistor level, schematic with
-estimated wire loads (no layout is drawn yet); no model figure exists yet. Verdict: SIGNOFF
-OPEN, every failure in signoff/pending. Run CI-5, the same command on a clean clone of commit
-b21472e (documents and comments changed since c0d8990, and one helper of bench/post/chain.py),
-gave the same figure in every row and sample, SIGNOFF OPEN, in 1065 s and 129 CPU-minutes; the
-commits after it change comments only. Columns are the locked corners.
+Figures of run CI-6: `bash .ci/run` on a clean clone of commit 195e35f with an empty HOME, on
+this 8-core machine, 2026-12-23, while two other simulation jobs shared it (`make crossings`
+and `make mismatch`): 1697 s wall, 164 CPU-minutes (user and system), SIGNOFF PASS for the core
+and SIGNOFF OPEN for the chain, every failure in signoff/pending. Run CI-7, the same command
+on a clean clone of commit 258b952 (documents, the reference and the mismatch target changed
+since 195e35f) with the machine otherwise idle, gave the same figure in every row and sample,
+the same verdicts and exit 0, in 1100 s wall and 134 CPU-minutes; the commit after it changes
+documents only. The source of a chain figure is the
+transistor netlist with the core extracted by Magic (capacitance only) and every other block
+from its schematic; "extracted" marks the core alone. Columns are the locked corners.
 
-| row | limit | typical | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| b_op (mT) | 1.2 .. 2.8 | 2.024 | 2.424 | 1.774 | met |
-| b_rp (mT) | -2.8 .. -1.2 | -2.024 | -2.424 | -1.774 | met |
-| b_sum (mT) | <= 0.3 | 0.000 | 0.000 | 0.000 | met |
-| function_typical, function (errors) | 0 | 0 (latency 4.76 us) | 0 (14.77 us) | 0 (4.76 us) | met |
-| function_mismatch (errors, 40 samples) | 0 | | 0 in all 40 | | met |
-| test_trip (mT) | -0.5 .. 0.5 | -0.037 | -0.337 | +0.188 | met |
-| dac_dnl / dac_inl (LSB) | 0.5 / 1 | 0.00027 / 0.00018 | | | met |
-| dac_dnl_mismatch / dac_inl_mismatch (LSB, 40 samples) | 0.5 / 1 | worst 0.176 / 0.091 | | | met |
-| supply_current (uA) | <= 410 | 323.8 | | | met |
-| startup (us; 1 us / 1 ms ramp) | <= 20 | 1.83 / 0 | 2.91 / 0 | 1.40 / 0 | met |
-| model_bsum_mismatch, model_agree | | not built | | | open: model |
-| logic_bench, logic_reset, slack_slow, slack_fast, route_violations | | not built | | | open: sequencer |
-| noise (stretch, mT rms) | <= 0.25 | not built | | | stretch: needs the model |
-| bop_temperature (stretch, mT; -40 / 27 / 120 C) | 1.7 .. 2.3 | 2.124 / 2.024 / 2.024 | | | stretch: met |
+| row | source | limit | typical | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| b_op (mT) | chain, core extracted | 1.2 .. 2.8 | 2.024 | 2.424 | 1.824 | met |
+| b_rp (mT) | chain, core extracted | -2.8 .. -1.2 | -2.024 | -2.424 | -1.824 | met |
+| b_sum (mT) | chain, core extracted | <= 0.3 | 0.000 | 0.000 | 0.000 | met |
+| function_typical, function (errors) | chain, core extracted | 0 | 0 | 0 | 0 | met |
+| function_mismatch (errors, 40 samples) | chain, core extracted | 0 | | 0 in all 40 | | met |
+| test_trip (mT) | chain, core extracted | -0.5 .. 0.5 | -0.062 | -0.337 | +0.163 | met |
+| dac_dnl / dac_inl (LSB) | DAC with core as load | 0.5 / 1 | 0.00027 / 0.00018 | | | met |
+| dac_dnl_mismatch / dac_inl_mismatch (LSB, 40 samples) | DAC with core as load | 0.5 / 1 | worst 0.176 / 0.091 | | | met |
+| supply_current (uA) | chain, core extracted | <= 410 | 323.9 | | | met |
+| startup (us; 1 us / 1 ms ramp) | bias_cgm with core as load | <= 20 | 2.05 / 0 | 2.80 / 0 | 1.62 / 0 | met |
+| core_bop (mT, signoff/core.toml) | extracted core alone | 1.2 .. 2.8 | 2.001 | 2.288 | 1.925 | met |
+| model_bsum_mismatch, model_agree | model | | not built | | | open: model |
+| logic_bench, logic_reset, slack_slow, slack_fast, route_violations | logic | | not built | | | open: sequencer |
+| noise (stretch, mT rms) | model | <= 0.25 | not built | | | stretch: needs the model |
+| bop_temperature (stretch, mT; -40 / 27 / 120 C) | chain, core extracted | 1.7 .. 2.3 | 2.124 / 2.024 / 2.024 | | | stretch: met |
 
 The project's own rows, same run:
 
 | own row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| latch_resolves (wrong decisions) | 0 | 0 of 29 | 0 of 29 | 0 of 29 |
+| latch_resolves (wrong decisions) | 0 | 0 | 0 | 0 |
+| latch_offset_mismatch (mV sigma, 40 samples) | <= 0.7 | | 0.591 | |
+| threshold_mismatch (mV sigma, 40 samples) | <= 0.1 | | 0.065 | |
+| clamp_mismatch (mV sigma, 40 samples) | <= 0.3 | | 0.001 | |
 | ina_linear (%) | <= 2 | 1.00 | 1.66 | 0.83 |
+| tdac_entry (us) | <= 120 | 89.4 | 81.0 | 98.7 |
 | steps_operate (us) / steps_operate_mismatch (us, 40 samples) | <= 20 | 4.76 | 14.77 / <= 14.77 | 4.76 |
 | startup_twin (uA) | 4 .. 16 | 8.05 | 5.60 | 11.25 |
 | powerup_phase, powerup_slow (us high) | 0 | 0 | 0 | 0 |
@@ -97,29 +107,57 @@ The project's own rows, same run:
 | por_current (uA) | <= 0.5 | 0.006 | 0.005 | 0.007 |
 
 The trip ramps step 0.05 mT a period, so b_op and b_rp read up to 0.05 mT late and b_sum to
-0.05 mT. The planted fault (tests/faults/no_startup.patch, start-up devices removed) is caught
-in CI-4: with it row startup fails. The amplifier's bench runs in CI for row ina_linear (CI-4): gain
-61.08 / 58.31 / 59.40, -3 dB 245 / 201 / 304 kHz in the clamp phase, input noise 6.80 / 6.26 /
-7.60 nV/rtHz at 50 kHz, 185 / 126 / 260 uA with its bias. No row reads the benches latch, offset
-and clkgen, so CI does not run them; by hand on commit c0d8990
-(`signoff sim signoff/shaft_trip.toml latch --corner typical,slow_cold,fast_hot --samples 0`,
-and offset with `--corner slow_cold --samples 40`) the comparator decides 0.1 mV in 6.1 / 13.7 /
-3.9 ns and its offset is 0.509 mV sigma over 40 samples at slow_cold. What is open and why:
+0.05 mT. Both planted faults are caught in CI-6: with tests/faults/no_startup.patch (start-up
+devices removed) row startup fails, and with tests/faults/layout_short_threshold.patch (both
+sides' switches wired to q in layout/core.py) LVS fails. The drawn core (213 x 489 um) has zero
+DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic. Its
+amplifier reads 61.1 / 58.4 / 59.3 in gain and 234 / 193 / 289 kHz with the clamp closed (sim of
+bench ina on the extracted core, work tree after commit 66660b1); the block budgets it misses
+are listed in signoff/pending and their cost in doc/design-notes.md.
+
+Crossings (`make crossings`, signoff/crossings.toml, on the work tree of commit 195e35f with
+the core extracted; 17.6 min wall, 37 CPU-minutes, SIGNOFF PASS): every chain and block row
+holds at ss 1.62 V 120 C with res/cap low, ff 1.62 V 120 C and ff 1.98 V -40 C with res/cap
+high, and steps with the plate at 0.73x, 1x and 1.27x: 0 step errors, latency at most
+14.76 us, powerup 0 us high, latch_resolves 0, startup at most 2.46 us, ina_linear at most
+1.78 %, por released 9.15 us after a 1 us ramp and at 1.12-1.35 V on a 1 ms ramp. The amplifier
+misses its gain, bandwidth, noise and current budgets there (signoff/pending). In an earlier
+run of the crossings with the core's schematic (work tree before commit 195e35f), slow_hot with
+a 100 us supply ramp and the plate offset reversed decided high for two periods (90-110 us)
+while the supply was still rising, because the amplifier's output common mode was still moving
+once the power-on reset had released; it cleared 10 us after vdd reached 1.62 V, inside the
+30 us that powerup_slow allows.
+
+Mismatch (`make mismatch`, the work tree of commit 195e35f): the whole chain's trip over 10
+samples at slow_cold gives B_OP 2.02-2.62 mT, B_RP -2.17 to -2.62 mT and b_sum 0.00-0.40 mT
+(mean 0.175, sigma 0.118); the locked rows hold b_sum to 0.3 mT at the nominal sample only,
+and model_bsum_mismatch (2 mT) will hold the sum under mismatch. The power-on reset over 10
+samples at slow_cold releases 9.157 us after a 1 us ramp in every sample and at 1.345-1.394 V
+on a 1 ms ramp, with low_ok and held_ok 1 throughout.
+
+The benches latch and clkgen have no row, so CI does not run them; by hand on the work tree
+after commit 66660b1 the comparator decides 0.1 mV in 7.2 / 15.4 / 4.5 ns. What is open and why:
 signoff/pending and doc/design-notes.md; the review table is doc/design_review.rst.
 
 ## The two commands
 
-    make sim      # the main job: the whole chain at typical, prints bop_mt brp_mt bsum_mt
-    bash .ci/run  # the tests: installs pytest and numpy, then `make test`:
-                  # pytest of the measurement code, then `signoff run signoff/shaft_trip.toml`
+    make sim      # the main job: draws and extracts the core, then the whole chain at
+                  # typical; prints bop_mt brp_mt bsum_mt
+    bash .ci/run  # the tests: installs pytest, numpy and gdstk, then `make test`: pytest of
+                  # the measurement code, then `signoff run` of signoff/core.toml and
+                  # signoff/shaft_trip.toml; prints its wall and user + system time
 
-`make sizing` writes the gm/ID tables (build/sizing/).
+`make layout` draws the core (build/gds/core.gds), `make extract` extracts and reduces it
+(build/extracted/), `make core-plot` redraws doc/plots/core.png, `make crossings` and
+`make mismatch` run the tables above outside CI, and `make sizing` writes the gm/ID tables
+(build/sizing/).
 
 ## Tools
 
 The project needs the machine's sign-off command `signoff` (with ngspice 45 and the SKY130 kit
 under `$PDK_ROOT`). It runs every bench at the locked corners (typical, slow_cold, fast_hot) and
 mismatch samples and holds each figure to the locked rows in
-`signoff/shaft_trip.limits.toml`. Its last line is the verdict: only `SIGNOFF PASS` is signed
+`signoff/shaft_trip.limits.toml`, and checks the drawn core (DRC, LVS, extraction, core_bop)
+against `signoff/core.limits.toml` through `signoff/core.toml`. Its last line is the verdict: only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`; CI fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.

@@ -222,7 +222,8 @@ the device functions were first checked alone in small test cells in a scratch p
     device with nf, as the schematic writes them, and keeps every other element. Both
     configurations simulate that netlist (extracted = ...), which signoff matches against the
     schematic. steps took 45 s, and core_bop moved by at most 0.005 mT against Magic's
-    netlist.
+    netlist. Run CI-7 (commit 258b952, idle machine) took 134 CPU-minutes; run CI-6, the same
+    figures on a machine shared with two other jobs, took 164.
 41. **core_bop chopped on the wrong edge.** bench/core.spice first flipped the
     plate-equivalent signal on CLK, while the spinning matrix flips on ph0, T_d later. The
     closed clamp stored part of the new phase, and core_bop read 1.9 to 4.2 % high. Fix: the
@@ -282,7 +283,7 @@ on a clean clone of commit c0d8990) unless a row says otherwise.
 | b_sum at slow_cold | met: 0.000 mT (0.750 in run CI-1) | 1 (entry 21, traced in entry 23) | closed |
 | ina budgets (linearity at 5 mV, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row; their cost is below |
 | k >= 0.96 | 0.916-0.935 (scratch, commit c0d8990) | 0 | re-budgeted (entry 24), pending k_budget |
-| latch_offset_mismatch (0.7 mV sigma at slow_cold) | met: 0.591 mV (0.827 before), extracted core (sim, work tree) | 1 (entry 43) | closed |
+| latch_offset_mismatch (0.7 mV sigma at slow_cold) | met: 0.591 mV (0.827 before), run CI-6 | 1 (entry 43) | closed |
 
 The amplifier's budget misses cost no binding row. The slowest corner (201 kHz in the clamp
 phase at slow_cold) settles to exp(-2 pi 201 kHz x 4.8 us) = 0.23 % of a step in one
