@@ -101,6 +101,11 @@ def tap_column(x, y0, y1, kind, net, level):
     rect("li", cx - 0.085, y0 + 0.04, cx + 0.085, y1 - 0.04)
     cuts("licon", cx - 0.085, y0 + 0.12, cx + 0.085, y1 - 0.12, 0.17, 0.17)
     cuts("mcon", cx - 0.085, y0 + 0.12, cx + 0.085, y1 - 0.12, 0.17, 0.19)
+    strap_to_track(cx, y0, y1, net, level)
+
+
+def strap_to_track(cx, y0, y1, net, level):
+    """Strap a strip spanning y0..y1 to its net's track above or below the row."""
     ty = level[("up", net)] if ("up", net) in level else level[("down", net)]
     if ty > y1:
         strap(cx, y0, ty + 0.16, ty)
@@ -154,11 +159,7 @@ def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.
             rect("li", cx - 0.085, y0 + 0.02, cx + 0.085, y1 - 0.02)
             cuts("licon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.17)
             cuts("mcon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.19)
-            ty = level[("up", net)] if ("up", net) in level else level[("down", net)]
-            if ty > y1:
-                strap(cx, y0, ty + 0.16, ty)
-            else:
-                strap(cx, ty - 0.16, y1, ty)
+            strap_to_track(cx, y0, y1, net, level)
 
         # gates
         for i, device in enumerate(segment):
