@@ -69,5 +69,33 @@ extract: layout
 core-plot: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/plots/core.png
 
+# Generates the datasheet's PNGs (hysteresis, trip_points, dac_linearity, test_trip) in
+# doc/plots/ from a finished signoff run, which it does not start. RUN=folder plots another
+# run and PLOTS=folder writes elsewhere. A missing or garbled input fails with no PNG written.
+.PHONY: plots
+RUN := build/signoff/shaft_trip
+PLOTS := doc/plots
+plots:
+	$(PYTHON) bench/post/plots.py $(RUN) $(PLOTS)
+
 clean:
 	rm -rf build
+
+# The sequencer through the kit's stock OpenROAD flow (build/flow, about 2 CPU-minutes), then
+# its routed netlist as SPICE of the kit's cells, which spice/shaft_trip.spice includes.
+.PHONY: flow gates
+SEQ_NETLIST := build/flow/results/sky130hd/seq/base/6_final.v
+KIT_CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+flow: build/flow/figures.txt
+	@cat $<
+
+build/flow/figures.txt: rtl/seq.sv flow/config.mk flow/seq.sdc flow/sta.tcl flow/run.py
+	@mkdir -p build/flow
+	$(PYTHON) flow/run.py build/flow > $@.part && mv $@.part $@
+
+gates: spice/seq_gates.spice
+
+spice/seq_gates.spice: build/flow/figures.txt flow/gates.tcl
+	GATES_NETLIST=$(SEQ_NETLIST) GATES_OUTPUT=$@ GATES_KIT_SPICE=$(KIT_CELLS_SPICE) \
+	  TMPDIR=/tmp yosys -q -l build/flow/gates.log -c flow/gates.tcl

@@ -13,7 +13,10 @@ three corners and at crossings; it ran no whole-chain bench of its own. The revi
 core (D1-D4) read spice/core.spice, layout/core.py, layout/reduce.py, signoff/core.toml with
 bench/core.spice and the benches moved onto core, ran ``signoff run signoff/core.toml``, the core,
 ina and entry benches at the three corners, and a script that summed the extracted capacitance
-into a and b; it ran no whole-chain bench, no mismatch sample and no crossing.
+into a and b; it ran no whole-chain bench, no mismatch sample and no crossing. The review of
+the sequencer (Q1-Q10) read rtl/seq.sv and its cocotb and reset benches against the
+specification and ran its own cocotb cases and mutants of seq.sv in Icarus; it ran no gate-level
+simulation, no flow and no ngspice bench.
 
 A case is blocking where it fails a binding row or lets a check pass a broken circuit, major
 where it leaves a requirement unchecked or takes most of a budget, and minor where it concerns
@@ -163,8 +166,8 @@ fast_hot.
      - Two review tables and two documents folders. Spice files open with header essays and
        ruled lines.
      - minor
-     - One doc/ folder with this one table and doc/reference.md. File heads are cut to a name
-       line and ruled labels made bare.
+     - One doc/ folder with this one table and a reference document, since absorbed into
+       doc/datasheet.md. File heads are cut to a name line and ruled labels made bare.
      - The tree. Each edited netlist equals its earlier version with comments stripped.
    * - V1
      - The power-on reset released rstb ~5 us after the bias cell, whatever the clock's phase.
@@ -235,3 +238,65 @@ fast_hot.
      - Own row tdac_entry (settle_us at most 120 us, the sequencer's 12-period wait, every
        corner), and 1000 when the injection still moves 0.2 % in the last 20 us.
      - entry (sim): 89.4 / 81.0 / 98.6 us.
+   * - Q1
+     - out rising on the fourth decision of a code is seen two rising edges later, when the DAC
+       already holds the next code, so trip_code read code + 1. Noise in silicon makes this
+       happen in about one run in five (100 fixed-seed runs at 0.2 mT rms: 20 wrong, +0.20 LSB).
+     - blocking
+     - Register ``decided`` holds the code that the deciding strobe saw, and trip_code takes it.
+     - logic: cases on the third and fourth decision and the fixed-seed noisy run.
+   * - Q2
+     - With rst_n tied to test_en, a power-up with test_en high gives no reset: the three unused
+       state encodings held the sequencer with done low.
+     - major
+     - ``default`` returns to IDLE. test_en must be low during power-up (datasheet, test mode).
+     - logic: power-up case; reset.
+   * - Q3
+     - No bench case had out rising on the third or fourth decision of a code, so a sequencer
+       that tests the step count before the edge (trip lost, 63 reported) passed.
+     - major
+     - Cases on the third and fourth decision and a fixed-seed noisy run.
+     - logic, and that mutant run on a copy.
+   * - Q4
+     - test_en dropped with rst_n held high was tried only while stepping; a sequencer that kept
+       done and trip_code through a drop, or ignored a drop in the entry wait, passed.
+     - major
+     - test_en dropped at every period from entry to past done with rst_n high.
+     - logic, and both mutants run on copies.
+   * - Q5
+     - The high-glitch case could not fail, because rst_n followed the glitch.
+     - minor
+     - The glitch is applied with rst_n held high and checked at every falling edge.
+     - logic.
+   * - Q6
+     - An output that never falls after the release (stuck high, or B_RP below -6.3 mT) held the
+       sequencer in the release with done low.
+     - major
+     - After 16 periods without out low the run ends with done and trip_code 0 (a failed release;
+       code 0 is never a trip for B_OP of at least 1.2 mT).
+     - logic: case with out stuck high.
+   * - Q7
+     - The 4-bit count truncated a longer entry wait silently (ENTRY_WAIT = 20 released after
+       62.7 us, before the DAC settles).
+     - minor
+     - count is 6 bits and an elaboration check refuses a wait that does not fit.
+     - Icarus and Yosys elaborate seq.sv.
+   * - Q8
+     - trip_code 63 means either a trip at 63 or no edge, and a trip_code equal to start means a
+       trip at or below start.
+     - minor
+     - Stated in the datasheet's test-mode section.
+     - doc/datasheet.md.
+   * - Q9
+     - bench/post/chain.py read the code on the DAC pins at out's rise and never the
+       sequencer's trip pins.
+     - major
+     - testmode reads trip5..trip0 after done and requires them to equal the code at out's rise.
+     - testmode.
+   * - Q10
+     - seq.sv opened with a summary line, and its port names (out, trip_code) differ from the
+       plan's (hall_out, trip).
+     - minor
+     - The summary line is gone. The ports keep the names of the IP top and the datasheet.
+     - rtl/seq.sv.
+

@@ -42,10 +42,10 @@ One block a file in `spice/` (hand-written subcircuits, a reason beside each dev
 `bench/post/` holds the project's own measurements (trip points, step errors, test-mode trip,
 decisions against the comparator's input, power-up, DAC linearity), tested in `tests/`.
 `layout/core.py` draws the core with gdstk and `layout/reduce.py` merges the parallel fingers
-of its extraction. `sizing/gmid.py` sweeps gm/ID tables from the kit. `doc/` holds the design notes
-(`doc/design-notes.md`, failures met with cause and fix), the reference of the blocks and
-testbenches (`doc/reference.md`) and the review table (`doc/design_review.rst`), and later the
-datasheet.
+of its extraction. `sizing/gmid.py` sweeps gm/ID tables from the kit. `doc/` holds the datasheet
+(`doc/datasheet.md`, the design, its blocks, testbenches, test mode and model), the design notes
+(`doc/design-notes.md`, failures met with cause and fix) and the review table
+(`doc/design_review.rst`).
 
 Ports follow the plan's table but for these choices. ina and demod are folded into core
 (`vdd vss inp inn vbias clamp state stateb ith outp outn a b`), the one leaf that is drawn. bias_plate also gives ith and idac (the
@@ -113,7 +113,7 @@ sides' switches wired to q in layout/core.py) LVS fails. The drawn core (213 x 4
 DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic. Its
 amplifier reads 61.1 / 58.4 / 59.3 in gain and 234 / 193 / 289 kHz with the clamp closed (sim of
 bench ina on the extracted core, work tree after commit 66660b1); the block budgets it misses
-are listed in signoff/pending and their cost in doc/design-notes.md.
+are listed in signoff/pending and their cost in doc/datasheet.md.
 
 Crossings (`make crossings`, signoff/crossings.toml, on the work tree of commit 195e35f with
 the core extracted; 17.6 min wall, 37 CPU-minutes, SIGNOFF PASS): every chain and block row

@@ -229,11 +229,6 @@ the device functions were first checked alone in small test cells in a scratch p
     closed clamp stored part of the new phase, and core_bop read 1.9 to 4.2 % high. Fix: the
     source follows v(ph0) (1.982 / 2.284 / 1.885 mT, review case D1).
 
-Magic also counts the metal4-metal3 overlap inside each MIM as wiring capacitance on top of
-the MIM device (1.888 pF between o1n and o1p, 0.42 pF across C1 and C2, about 4 % of each).
-The extracted amplifier therefore reads about 4 % slow, and its bandwidth budget is judged on
-the schematic figures (review case D2).
-
 ## Mismatch benches of the comparator's inputs
 
 Runs are `signoff sim signoff/shaft_trip.toml BENCH --corner slow_cold --samples 40 -j 3`.
@@ -243,9 +238,7 @@ Runs are `signoff sim signoff/shaft_trip.toml BENCH --corner slow_cold --samples
     decision. Its first cut set each node's absolute voltage with `alter`, and a value passed
     through `$&` keeps about six significant digits, so the trial moved in 1 uV steps at 0.33 V.
     Fix: a common-mode source and two differential sources in series, each altered by half the
-    trial. Cost also ruled the method. `.ic` with `alterparam` and `reset` took 0.35 s a trial at
-    slow_cold (the circuit is loaded again), and clkgen in the deck took 3.6 s for 10 trials
-    against 1.4 s with a source strobe of clkgen's edge (1.8 ns from 10 to 90 %).
+    trial.
 43. **Comparator offset over its budget at CI's draw.** Row latch_offset_mismatch read 0.827 mV
     sigma on the extracted core (0.7 mV allowed). The first run, on the schematic core before
     its resistors were split into segments, read 0.519 mV. Every change to a deck's device
@@ -261,14 +254,29 @@ Runs are `signoff sim signoff/shaft_trip.toml BENCH --corner slow_cold --samples
     core_bop from 1.982 to 2.100 mT at typical, so R1 and R2 went from 3.0 to 2.8 um
     (core_bop 2.001 / 2.288 / 1.925 mT, extracted, sim).
 
-## Test entry
+44. **The sequencer latched the next code.** seq samples out on clk's rising edge, half a period
+    after the decision, and sees the edge one period later, so a rise on the fourth decision of
+    a code reached the state machine after the step: trip_code read code + 1. Noise makes that
+    decision the deciding one in about one run in five (a fixed-seed cocotb run of 100 trips at
+    0.2 mT rms: 20 wrong, +0.20 LSB on average). Fix: a register holds the code that each
+    decision saw, and trip_code and the DAC take it at done (logic, cases on the third and
+    fourth decision and the noisy run; review table Q1).
 
-The test DAC's injection settles within 1 % of its final value 89.4 / 81.0 / 98.6 us after
-test_en rises (bench entry, code 32, from the operating point; own row tdac_entry; sim on the
-work tree after commit 66660b1). The sequencer therefore waits 12 chopping periods (120 us)
-after test_en rises before the release (code 63, sign = 1, two periods), 21 us more than the
-slowest corner needs. After power-up the DAC's bias lines need about 0.4 ms (entry 28), so test
-mode is entered no earlier than 0.5 ms after the supply is up.
+45. **The sequencer's gate netlist made the chain eleven times slower.** With spice/shaft_trip.spice
+    (hall_afe and the 146 routed kit cells of seq) in place of hall_afe, the first 40 us of
+    testmode took 224 CPU-s against 20 s (12139 circuit equations against 2453, the same 4490
+    time points), and testmode at typical did not finish within signoff's 30-minute limit
+    (sim on the work tree after commit 5c20720). Three corners would cost several CPU-hours of a
+    150 CPU-minute budget. Not fixed: testmode drives sign and d5..d0 from the bench as before,
+    the sequencer is checked by its cocotb bench, reset test and flow, and the item stays in
+    signoff/pending (sequencer).
+46. **The DAC bench spent 45 CPU-minutes.** Every one of its 131 operating points failed plain
+    Newton after 500 iterations and converged only by gmin stepping, because the DAC's
+    weak-inversion reference (nA currents under long-channel cascodes) converges slowly in
+    Newton at any tolerance (a scratch bisection of the DAC's devices; relaxing reltol to 1e-4
+    or continuing a .dc sweep from the last point changed nothing). Fix: noopiter, which starts
+    at gmin stepping; the codes agree to 1e-7 uV in the nominal run and samples 1-13, and a
+    run takes about 40 % less CPU (sim, typical, 13 samples).
 
 ## Open limits and attempts
 
@@ -281,19 +289,9 @@ on a clean clone of commit c0d8990) unless a row says otherwise.
 |---|---|---|---|
 | chain hot: b_op, b_rp, function, test_trip, steps_operate at fast_hot | met: b_op 1.774 mT, function 0 errors, test_trip +0.188 mT | 2 (entry 19 fixed the clamp's sample only; entry 21 met it) | closed |
 | b_sum at slow_cold | met: 0.000 mT (0.750 in run CI-1) | 1 (entry 21, traced in entry 23) | closed |
-| ina budgets (linearity at 5 mV, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row; their cost is below |
+| ina budgets (linearity at 5 mV, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row; their cost is in doc/datasheet.md, What is not met |
 | k >= 0.96 | 0.916-0.935 (scratch, commit c0d8990) | 0 | re-budgeted (entry 24), pending k_budget |
 | latch_offset_mismatch (0.7 mV sigma at slow_cold) | met: 0.591 mV (0.827 before), run CI-6 | 1 (entry 43) | closed |
 
-The amplifier's budget misses cost no binding row. The slowest corner (201 kHz in the clamp
-phase at slow_cold) settles to exp(-2 pi 201 kHz x 4.8 us) = 0.23 % of a step in one
-evaluation phase, about 0.006 mT of B_OP, and the chain's b_op at slow_cold (2.424 mT, run
-CI-4) already contains it, 0.376 mT inside its limit. The wider bandwidth (344 kHz floating) and
-the 7.60 nV/rtHz at fast_hot raise the noise at the switch point by about 1.24 over typical
-(1.11 for the root of the bandwidth against 278.8 kHz, 1.12 for the density against 6.80), which
-the stretch row noise will show once the model exists. The 260 uA at fast_hot
-make the whole chain draw 409.3 uA there (sim of bench idd at fast_hot on the work tree after
-commit 66660b1), against the specification's 410 uA, which it states at typical only (323.8 uA,
-run CI-4). The gain at 5 mV of input (3.7-6.4 % low) lies beyond the 2.5 mV plate offset, for
-which own row ina_linear holds within 2 %.
-
+The amplifier's budget misses and what they cost the binding rows are given in doc/datasheet.md
+(What is not met).
