@@ -10,9 +10,7 @@
 * tight tolerances because 1 LSB is 3.1 uV on ~0.3 V nodes; itl1 = 500 because with 50 or 200
 * Newton iterations some operating points of mismatch sample 12 fell through gmin and source
 * stepping to ngspice's transient fallback and came out wrong (DNL 61 LSB)
-* noopiter: plain Newton never converges here and only added 500 iterations to each point's gmin
-* stepping (the same codes to 1e-7 uV in the nominal run and samples 1-13)
-.options reltol=1e-7 vntol=1e-12 abstol=1e-16 itl1=500 noopiter
+.options reltol=1e-7 vntol=1e-12 abstol=1e-16 itl1=500
 
 * supplies, the DAC's own apart
 VDD vdd 0 {vdd}

@@ -16,7 +16,10 @@ ina and entry benches at the three corners, and a script that summed the extract
 into a and b; it ran no whole-chain bench, no mismatch sample and no crossing. The review of
 the sequencer (Q1-Q10) read rtl/seq.sv and its cocotb and reset benches against the
 specification and ran its own cocotb cases and mutants of seq.sv in Icarus; it ran no gate-level
-simulation, no flow and no ngspice bench.
+simulation, no flow and no ngspice bench. The review of the model (M1-M3) read model/,
+its decks and tests and bench agree against the specification, ran bench model at the three
+corners and over a few mismatch samples, agree once on a mutated copy, and mutants of the model
+against its tests; it compared no mismatch sample of the model with the chain.
 
 A case is blocking where it fails a binding row or lets a check pass a broken circuit, major
 where it leaves a requirement unchecked or takes most of a budget, and minor where it concerns
@@ -299,4 +302,27 @@ fast_hot.
      - minor
      - The summary line is gone. The ports keep the names of the IP top and the datasheet.
      - rtl/seq.sv.
+   * - M1
+     - The known-answer test of the model's readings never checked V_th with each state, the
+       clamp step, I_p or the temperature, so eight one-line slips passed every test. Reading
+       the clamp step from the offset value drops the comparator offset from
+       model_bsum_mismatch (0.45 mT of bsum_mt in a slow_cold sample) and passes signoff too.
+     - major
+     - A test with every value unequal (V_th +7.3 / -7.1 mV, clamp step 40 uV, offset 0.2 mV,
+       I_p 101 uA, poles 250 / 300 kHz, 100 C) checks every field and B_OP and B_RP by hand.
+     - tests/test_model.py (test_read_parameters_every_field).
+   * - M2
+     - Bench agree passes a model that drops the plate's 800 ppm/K drift: -0.130 mT at
+       slow_cold (2 CPU-minutes, mutated copy), inside the locked 0.15 mT.
+     - major
+     - The locked window stays; the temperature is held by M1's test at 100 C, and the datasheet
+       says that agree cannot resolve a slope error of 5-7 % at the corners.
+     - tests/test_model.py; doc/datasheet.md (Model).
+   * - M3
+     - The noise test used k = 1 and equal noise bandwidths, so dropping k (fast_hot 0.229 to
+       0.267 mT) or doubling one phase's bandwidth passed.
+     - minor
+     - Known answers with k = 0.88 and 300 / 400 kHz in both orders, and settling with unequal
+       poles in both orders.
+     - tests/test_model.py.
 

@@ -35,15 +35,17 @@ def single_pole(freq, corner):
     return [1 / math.sqrt(1 + (f / corner) ** 2) for f in freq]
 
 
-def write_run(folder, values=BLOCK_VALUES, gain=60.0, k=0.9, corner=250e3, en=10e-9):
+def write_run(folder, values=BLOCK_VALUES, gain=60.0, k=0.9, corner=250e3, en=10e-9,
+              corner_open=None):
     """Tables and values as blocks.spice and dac.spice write them, for a single-pole amplifier."""
     freq = sweep()
     h = single_pole(freq, corner)
+    h_open = single_pole(freq, corner_open or corner)
     hin = 31e-6
     write_table(folder / "ac_closed.dat", ["frequency", "hout", "hin"],
                 [(f, gain * hin * x, hin) for f, x in zip(freq, h)])
     write_table(folder / "ac_open.dat", ["frequency", "hout", "hin", "hab"],
-                [(f, gain * hin * x, hin, k * gain * hin * x) for f, x in zip(freq, h)])
+                [(f, gain * hin * x, hin, k * gain * hin * x) for f, x in zip(freq, h_open)])
     write_table(folder / "noise_closed.dat", ["frequency", "onoise_spectrum"],
                 [(f, gain * x * en) for f, x in zip(freq, h)])
     with open(folder / "blocks.out", "w") as fh:
@@ -106,6 +108,23 @@ def test_noise_known_answer():
     slope = 2 * 60 * 31e-6
     assert equations.noise_mt(10e-9, 200e3, 200e3, 1.0, 60, slope) == pytest.approx(
         0.10202, rel=1e-3)
+
+
+@pytest.mark.parametrize("closed, opened", [(300e3, 400e3), (400e3, 300e3)])
+def test_noise_takes_k_and_both_phases(closed, opened):
+    # 10 nV/rtHz x sqrt(700 kHz) x 0.88 x 60 / (2 x 0.88 x 60 x 31 uV/mT)
+    slope = 2 * 0.88 * 60 * 31e-6
+    assert equations.noise_mt(10e-9, closed, opened, 0.88, 60, slope) == pytest.approx(
+        10e-9 * math.sqrt(700e3) / (2 * 31e-6), rel=1e-6)
+
+
+def test_settled_fraction_unequal_poles():
+    closed = math.exp(-2 * math.pi * 30e3 * equations.PHASE_S)
+    opened = math.exp(-2 * math.pi * 300e3 * equations.PHASE_S)
+    expected = (1 - closed) * (1 - opened) / (1 - closed * opened)
+    assert equations.settled_fraction(30e3, 300e3) == pytest.approx(expected)
+    assert equations.settled_fraction(300e3, 30e3) == pytest.approx(expected)
+    assert expected < 0.95
 
 
 def test_trip_code():
@@ -179,6 +198,32 @@ def test_read_parameters_known_answer(tmp_path):
     assert p.lsb_v == pytest.approx(3.1e-6)
     assert p.comparator_offset_v == pytest.approx(0.2e-3)
     assert extra["preamp_gain"] == pytest.approx(8.0)
+
+
+def test_read_parameters_every_field(tmp_path):
+    # every value unequal, so a swapped, doubled or misread one shows
+    values = {"ip": 101e-6, "vth_high": 7.3e-3, "vth_low": -7.1e-3, "clamp_step": 40e-6,
+              "preamp_gain": 8.0, "offset": 0.2e-3}
+    write_run(tmp_path, values=values, corner=250e3, corner_open=300e3)
+    p, _ = bench.read_parameters(tmp_path, 100.0)
+    assert p.ip_a == pytest.approx(101e-6)
+    assert p.vth_high_v == pytest.approx(7.3e-3)
+    assert p.vth_low_v == pytest.approx(-7.1e-3)
+    assert p.clamp_step_v == pytest.approx(40e-6)
+    assert p.comparator_offset_v == pytest.approx(0.2e-3)
+    assert p.temp_c == 100.0
+    assert p.f3db_closed_hz == pytest.approx(250e3, rel=0.01)
+    assert p.f3db_open_hz == pytest.approx(300e3, rel=0.01)
+    assert p.bn_closed_hz == pytest.approx(math.pi / 2 * 250e3, rel=0.02)
+    assert p.bn_open_hz == pytest.approx(math.pi / 2 * 300e3, rel=0.02)
+
+    # B_OP by hand: -(V_th,low + clamp step - offset) / (2 k A s S_I I_p) at 100 C
+    sensitivity = 310 * (1 + 800e-6 * 73) * 101e-6 * 1e-3
+    settled = equations.settled_fraction(p.f3db_closed_hz, p.f3db_open_hz)
+    slope = 2 * 0.9 * 60 * settled * sensitivity
+    figures = equations.predict(p)
+    assert figures["bop_mt"] == pytest.approx((7.1e-3 - 40e-6 + 0.2e-3) / slope, rel=1e-6)
+    assert figures["brp_mt"] == pytest.approx((-7.3e-3 - 40e-6 + 0.2e-3) / slope, rel=1e-6)
 
 
 @pytest.mark.parametrize("case", ["model_values_nan.out", "model_values_no_offset.out",

@@ -14,8 +14,12 @@ that of "A Highly Sensitive CMOS Digital Hall Sensor for Low Magnetic Field Appl
 
 Every analog block is transistors. The amplifier and the demodulator form one drawn cell, core,
 and every chain row runs on its extracted netlist; the chain meets its locked rows at the three
-corners and at the crossings. The Python model, the sequencer and the datasheet come next; all
-that is not built or not met stands in `signoff/pending`, which CI prints.
+corners and at the crossings. A Python model (`model/`) takes its parameters from block
+simulations at each corner and mismatch sample and holds the sum of the switch points under
+mismatch; bench agree compares its operate point with the chain's. The test-mode sequencer
+(`rtl/seq.sv`) has a cocotb bench around the model, an Icarus reset test and the kit's stock
+OpenROAD flow (`flow/`). The reference manual is `doc/datasheet.md`. All that is not built or
+not met stands in `signoff/pending`, which CI prints.
 
 ## Block diagram
 

@@ -36,7 +36,9 @@ conditioner).
 
 One block a file in spice/. spice/hall_afe.spice joins the analog blocks, and spice/shaft_trip.spice
 is the IP top: hall_afe with the sequencer seq as the kit's standard cells (spice/seq_gates.spice,
-made from the routed netlist by `make gates`).
+made from the routed netlist by `make gates`). The whole-chain benches simulate hall_afe and drive
+sign and d5..d0 themselves, because the sequencer's cells make the chain about eleven times slower
+(see What is not met).
 
 ### Spinning current
 
@@ -174,7 +176,7 @@ from block runs at the same corner and sample.
 | function_typical | step errors, +-4.5 mT steps and 0 mT holds, typical | - | RUN | - | errors | 0 | schematic, core extracted | steps | RUN |
 | function | step errors as function_typical, every corner | RUN | RUN | RUN | errors | 0 | schematic, core extracted | steps | RUN |
 | function_mismatch | step errors, 40 mismatch samples at slow_cold | - | - | RUN | errors | 0 | schematic, core extracted | steps | RUN |
-| test_trip | test-mode trip minus magnetic trip, every corner | RUN | RUN | RUN | mT | -0.5 to 0.5 | schematic, core extracted, sequencer as kit cells | testmode | RUN |
+| test_trip | test-mode trip minus magnetic trip, every corner | RUN | RUN | RUN | mT | -0.5 to 0.5 | schematic, core extracted, DAC code from the bench | testmode | RUN |
 | dac_dnl | test DAC max \|DNL\|, 64 codes, typical | - | RUN | - | LSB | at most 0.5 | schematic, core extracted | dac | RUN |
 | dac_inl | test DAC max \|INL\|, end-point line, typical | - | RUN | - | LSB | at most 1 | schematic, core extracted | dac | RUN |
 | dac_dnl_mismatch | as dac_dnl, 40 mismatch samples at typical | - | - | RUN | LSB | at most 0.5 | schematic, core extracted | dac | RUN |
@@ -498,21 +500,20 @@ figures (review case D2). doc/plots/core.png (under Plots) shows the drawing.
 
 ### Testbenches
 
-The whole-chain decks include bench/sources.spice, which ramps vdd and IREF from 0 over tramp (1 us)
+The whole-chain decks include bench/fixture.spice, which ramps vdd and IREF from 0 over tramp (1 us)
 so that no latch starts from an operating point, runs with the chain's tolerances (reltol 1e-4,
 vntol 1e-7, abstol 1e-12) and Gear integration, and places the bench plate with its offset arm doff
 (100.5 Ohm, +2.5 mV). CLK first rises at tfirst (5 us) and then every 10 us, and falls 5 us later,
 which strobes the decision of that period. A row's `at` overrides tramp, tfirst, doff and rplate.
-bench/fixture.spice puts hall_afe under the deck's own sign and d5..d0 (trip, steps, idd, powerup
-and the model's agree), and bench/fixture_top.spice puts the IP top, with the sequencer as kit
-cells, under the deck's test_en and start code (testmode). Field changes land 250 ns after a CLK
+The fixture puts hall_afe under the deck's own test_en, sign and d5..d0 through 1 kOhm (trip,
+steps, testmode, idd, powerup and the model's agree). Field changes land 250 ns after a CLK
 rise, just after the clamp opens, where the evaluation sees half of a step.
 
 | bench | stimulus | run |
 |---|---|---|
 | trip | -4.5 mT to 25.2 us, ramp +1.45 to +2.75 mT over 25.25-285.25 us, +4.5 mT to 315.2 us, ramp -1.45 to -2.75 mT over 315.25-575.25 us (0.05 mT a period) | 580 us |
 | steps | -4.5 mT to 15.2 us (the power-on reset holds out low), then 0, +4.5, 0, -4.5 and 0 mT for two periods each, changes at 15.25, 35.25, 55.25, 75.25 and 95.25 us | 115 us |
-| testmode | -4.5 mT to 35.2 us, magnetic ramp +1.45 to +2.75 mT over 35.25-555.25 us with test mode off (out ends high), then 0 mT and test_en high from 555.25 us. The sequencer releases out and steps from start code 16, four codes below the lowest test trip of the corners. The run stops about 7 us after done rises (done through 1 MOhm and 10 pF) | up to 1500 us |
+| testmode | -4.5 mT to 35.2 us, magnetic ramp +1.45 to +2.75 mT over 35.25-555.25 us with test mode off (out ends high), then 0 mT and test_en high from 555.25 us: code 63 with sign 1 for two periods, then the code from 14 up, one code every 4 periods, as the sequencer steps it | 1175 us |
 | powerup | -4.5 mT throughout, from the supply ramp on | tramp + 35 us |
 | idd | 0 mT, test mode off, mean over 100-200 us (ten periods after ten from power-up) | 200 us |
 | ina | bias_cgm and core, source at 0.3 V common mode through 5 kOhm a side (noiseless), 10 uA into ith, 0.4 pF on a and b for the preamplifier. The clamp is closed (clamp phase), then opened for the floating ac run | op, dc, ac, noise |
@@ -730,7 +731,8 @@ The figures are rows slack_slow and slack_fast (the worst of setup and hold slac
 and route_violations (the detailed router's DRC violations, checked against its log's count, plus
 antenna violations and unrouted signal nets). `make gates` then writes spice/seq_gates.spice from
 the routed netlist as the kit's standard cells, with taps, fill and decaps left out and the supplies
-connected, and the chain simulates the sequencer as those cells.
+connected; spice/shaft_trip.spice joins it to hall_afe. No CI bench simulates those cells (see What
+is not met).
 
 ## Model
 
@@ -788,6 +790,11 @@ the field at -4.5 mT to 25.15 us and then a ramp from 0.4 mT below the model's o
 0.4 mT above it over 400 us (0.02 mT a period). The chain's operate point is the field at out's
 first rising edge inside the ramp, by bench trip's rules, and bop_err_mt is the model's less the
 chain's (row model_agree).
+
+The ramp resolves the chain's operate point to about 0.01 mT. The 0.15 mT window of model_agree
+cannot see a slope error of 5 to 7 % at the corners (a model that drops the plate's 800 ppm/K
+drift still reads -0.130 mT at slow_cold), so the model's readings and equations are held by
+known-answer tests at 100 C in tests/test_model.py.
 
 ## Noise
 
@@ -863,10 +870,13 @@ The test DAC and the demodulator have three more open items:
 - k_budget: k lies below its budget of 0.96 (see Demodulator). R1 and R2 are shortened to keep B_OP
   at 2.0 mT, and the model takes k as measured with the preamplifier in place.
 
-signoff/pending also lists the parts built last as not built: the model with rows
-model_bsum_mismatch, model_agree and the stretch row noise, the sequencer with rows logic_bench,
-logic_reset, slack_slow, slack_fast and route_violations, and the planted faults of the model
-(fault_model) and the logic (fault_logic). No CI run has shown those rows yet.
+The sequencer is not simulated as transistors in the chain (pending item sequencer). With the IP
+top, hall_afe beside the 146 routed kit cells of seq, the first 40 us of testmode took 224 CPU-s
+against 20 s for hall_afe alone (12139 circuit equations against 2453, the same time points), and
+testmode at typical did not finish within signoff's 30-minute limit. The testmode bench therefore
+drives sign and d5..d0 itself, in the sequence that the sequencer makes, and the sequencer is shown
+by its cocotb bench around the model, its Icarus reset test and its flow (rows logic_bench,
+logic_reset, slack_slow, slack_fast and route_violations).
 
 ## Plots
 

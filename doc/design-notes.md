@@ -267,16 +267,21 @@ Runs are `signoff sim signoff/shaft_trip.toml BENCH --corner slow_cold --samples
     testmode took 224 CPU-s against 20 s (12139 circuit equations against 2453, the same 4490
     time points), and testmode at typical did not finish within signoff's 30-minute limit
     (sim on the work tree after commit 5c20720). Three corners would cost several CPU-hours of a
-    150 CPU-minute budget. Not fixed: testmode drives sign and d5..d0 from the bench as before,
+    150 CPU-minute budget. The cells alone, clocked at 100 kHz with test_en and out from sources,
+    stepped correctly for 300 us only with reltol = 1e-4 (460 to 970 CPU-s at typical, scratch
+    deck through signoff), and with ngspice's default tolerances, trtol = 1, chgtol = 1e-16 or
+    2 fF on every net their registers moved before their clock and the sequence stuck at code 63;
+    the cause was not found. Not fixed: testmode drives sign and d5..d0 from the bench as before,
     the sequencer is checked by its cocotb bench, reset test and flow, and the item stays in
     signoff/pending (sequencer).
 46. **The DAC bench spent 45 CPU-minutes.** Every one of its 131 operating points failed plain
-    Newton after 500 iterations and converged only by gmin stepping, because the DAC's
-    weak-inversion reference (nA currents under long-channel cascodes) converges slowly in
-    Newton at any tolerance (a scratch bisection of the DAC's devices; relaxing reltol to 1e-4
-    or continuing a .dc sweep from the last point changed nothing). Fix: noopiter, which starts
-    at gmin stepping; the codes agree to 1e-7 uV in the nominal run and samples 1-13, and a
-    run takes about 40 % less CPU (sim, typical, 13 samples).
+    Newton and converged only by gmin stepping, because the DAC's weak-inversion reference (nA
+    currents under long-channel cascodes) converges slowly in Newton at any tolerance (a scratch
+    bisection of the DAC's devices; relaxing reltol to 1e-4 or continuing a .dc sweep from the
+    last point changed nothing). noopiter, which starts at gmin stepping, gave the same codes to
+    1e-7 uV in the nominal run and samples 1-13 at about 40 % less CPU, but in CI's run of
+    commit cb286da sample 31 fell through gmin and source stepping to the transient fallback
+    (DNL 24 LSB). Not fixed: noopiter is gone, and the bench keeps its 500 Newton iterations.
 
 ## Open limits and attempts
 
