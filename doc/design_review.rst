@@ -294,8 +294,10 @@ fast_hot.
      - bench/post/chain.py read the code on the DAC pins at out's rise and never the
        sequencer's trip pins.
      - major
-     - testmode reads trip5..trip0 after done and requires them to equal the code at out's rise.
-     - testmode.
+     - Not fixed: the chain's testmode does not run the sequencer's cells (doc/design-notes.md,
+       entry 45; signoff/pending, sequencer), so no chain bench has trip pins to read. The
+       cocotb bench checks trip_code against the code at out's rise in every case.
+     - logic.
    * - Q10
      - seq.sv opened with a summary line, and its port names (out, trip_code) differ from the
        plan's (hall_out, trip).

@@ -64,14 +64,15 @@ as the clamp closes (doc/design-notes.md, entry 19). Two blocks are added: pream
 
 ## Results
 
-Figures of run CI-6: `bash .ci/run` on a clean clone of commit 195e35f with an empty HOME, on
-this 8-core machine, 2026-12-23, while two other simulation jobs shared it (`make crossings`
-and `make mismatch`): 1697 s wall, 164 CPU-minutes (user and system), SIGNOFF PASS for the core
-and SIGNOFF OPEN for the chain, every failure in signoff/pending. Run CI-7, the same command
-on a clean clone of commit 258b952 (documents, the reference and the mismatch target changed
-since 195e35f) with the machine otherwise idle, gave the same figure in every row and sample,
-the same verdicts and exit 0, in 1100 s wall and 134 CPU-minutes; the commit after it changes
-documents only. The source of a chain figure is the
+Figures of run CI-9: `bash .ci/run` with an empty HOME on the working copy of commit 0c01156,
+not on a fresh clone (a slip in the launch command ran it in the working copy, whose build/
+folder held outputs of earlier runs; the core is drawn and extracted again by the run), on this
+8-core machine, 2026-12-23, with the machine otherwise idle: 1738 s wall, 214 CPU-minutes
+(user and system), over the 150 CPU-minute budget (signoff/pending, ci_time), SIGNOFF PASS for
+the core and for the chain, exit 0. Every chain row, sample and verdict that runs CI-6 and CI-7
+(commits 195e35f and 258b952) also made reads the same; the model, agree, logic, reset and flow
+rows are new in CI-9. Run CI-8 (commit cb286da) was the same but for the DAC bench, whose
+mismatch sample 31 failed there (doc/design-notes.md, entry 46). The source of a chain figure is the
 transistor netlist with the core extracted by Magic (capacitance only) and every other block
 from its schematic; "extracted" marks the core alone. Columns are the locked corners.
 
@@ -88,9 +89,11 @@ from its schematic; "extracted" marks the core alone. Columns are the locked cor
 | supply_current (uA) | chain, core extracted | <= 410 | 323.9 | | | met |
 | startup (us; 1 us / 1 ms ramp) | bias_cgm with core as load | <= 20 | 2.05 / 0 | 2.80 / 0 | 1.62 / 0 | met |
 | core_bop (mT, signoff/core.toml) | extracted core alone | 1.2 .. 2.8 | 2.001 | 2.288 | 1.925 | met |
-| model_bsum_mismatch, model_agree | model | | not built | | | open: model |
-| logic_bench, logic_reset, slack_slow, slack_fast, route_violations | logic | | not built | | | open: sequencer |
-| noise (stretch, mT rms) | model | <= 0.25 | not built | | | stretch: needs the model |
+| model_bsum_mismatch (mT, worst of 40 samples) | model | <= 2.0 | 0.542 | 0.633 | 0.527 | met |
+| model_agree (mT, model minus chain) | model against chain, core extracted | -0.15 .. 0.15 | -0.010 | -0.010 | -0.010 | met |
+| logic_bench / logic_reset (failures / unknown outputs) | RTL, Icarus | 0 / 0 | 0 / 0 | | | met |
+| slack_slow / slack_fast (ns), route_violations | routed netlist, OpenSTA | >= 0, 0 | 0.690 / 0.206, 0 | | | met |
+| noise (stretch, mT rms, estimate) | model | <= 0.25 | 0.197 | 0.172 | 0.229 | stretch: met |
 | bop_temperature (stretch, mT; -40 / 27 / 120 C) | chain, core extracted | 1.7 .. 2.3 | 2.124 / 2.024 / 2.024 | | | stretch: met |
 
 The project's own rows, same run:
@@ -111,9 +114,13 @@ The project's own rows, same run:
 | por_current (uA) | <= 0.5 | 0.006 | 0.005 | 0.007 |
 
 The trip ramps step 0.05 mT a period, so b_op and b_rp read up to 0.05 mT late and b_sum to
-0.05 mT. Both planted faults are caught in CI-6: with tests/faults/no_startup.patch (start-up
-devices removed) row startup fails, and with tests/faults/layout_short_threshold.patch (both
-sides' switches wired to q in layout/core.py) LVS fails. The drawn core (213 x 489 um) has zero
+0.05 mT. The four planted faults are caught in CI-9: with tests/faults/no_startup.patch
+(start-up devices removed) row startup fails, with tests/faults/layout_short_threshold.patch
+(both sides' switches wired to q in layout/core.py) LVS fails, with
+tests/faults/threshold_mirror_ratio.patch (bias_plate's threshold mirror drawn two units wide)
+the model's operate point leaves its window (own row model_bop), and with
+tests/faults/logic_step_three.patch (the code stepped every three periods) the cocotb bench
+fails. The drawn core (213 x 489 um) has zero
 DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic. Its
 amplifier reads 61.1 / 58.4 / 59.3 in gain and 234 / 193 / 289 kHz with the clamp closed (sim of
 bench ina on the extracted core, work tree after commit 66660b1); the block budgets it misses
@@ -147,14 +154,17 @@ signoff/pending and doc/design-notes.md; the review table is doc/design_review.r
 
     make sim      # the main job: draws and extracts the core, then the whole chain at
                   # typical; prints bop_mt brp_mt bsum_mt
-    bash .ci/run  # the tests: installs pytest, numpy and gdstk, then `make test`: pytest of
+    bash .ci/run  # the tests: installs pytest, numpy, gdstk, matplotlib and cocotb, then
+                  # `make test`: pytest of
                   # the measurement code, then `signoff run` of signoff/core.toml and
                   # signoff/shaft_trip.toml; prints its wall and user + system time
 
 `make layout` draws the core (build/gds/core.gds), `make extract` extracts and reduces it
 (build/extracted/), `make core-plot` redraws doc/plots/core.png, `make crossings` and
-`make mismatch` run the tables above outside CI, and `make sizing` writes the gm/ID tables
-(build/sizing/).
+`make mismatch` run the tables above outside CI, `make sizing` writes the gm/ID tables
+(build/sizing/), `make flow` runs the sequencer through the OpenROAD flow (build/flow/),
+`make gates` writes its routed netlist as kit cells (spice/seq_gates.spice), and `make plots`
+draws the datasheet's plots from a finished signoff run (`RUN=` names its folder).
 
 ## Tools
 
@@ -165,3 +175,6 @@ mismatch samples and holds each figure to the locked rows in
 against `signoff/core.limits.toml` through `signoff/core.toml`. Its last line is the verdict: only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`; CI fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+The sequencer's benches need Icarus Verilog (`iverilog`) and cocotb (from PyPI), and its flow
+needs OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD.

@@ -160,7 +160,7 @@ locked rows (signoff/shaft_trip.limits.toml, signoff/core.limits.toml) are the s
 rows are the project's, in signoff/shaft_trip.toml. A stretch row is printed and gates nothing.
 
 Typ is the figure at typical with the nominal sample, and where a row runs several conditions there
-it is the worst of them (bop_temperature gives 27 C). Min and Max are the lowest and highest figures
+it is the worst of them (bop_temperature gives -40 C). Min and Max are the lowest and highest figures
 over every corner, sample and condition that the row runs. A row that does not run at typical, or
 runs over mismatch samples only, gives its figure in the column of its limit, and "-" marks a cell
 that the row does not produce. In the source column, "schematic, core extracted" means every block
@@ -170,46 +170,46 @@ from block runs at the same corner and sample.
 
 | row | condition | min | typ | max | unit | limit | source | bench | run |
 |---|---|---|---|---|---|---|---|---|---|
-| b_op | operate point, field ramp +1.45 to +2.75 mT at 0.05 mT a period, 2.5 mV plate offset, every corner | RUN | RUN | RUN | mT | 1.2 to 2.8 | schematic, core extracted | trip | RUN |
-| b_rp | release point, ramp -1.45 to -2.75 mT, as b_op | RUN | RUN | RUN | mT | -2.8 to -1.2 | schematic, core extracted | trip | RUN |
-| b_sum | \|B_OP + B_RP\|, 2.5 mV plate offset, every corner | RUN | RUN | RUN | mT | at most 0.3 | schematic, core extracted | trip | RUN |
-| function_typical | step errors, +-4.5 mT steps and 0 mT holds, typical | - | RUN | - | errors | 0 | schematic, core extracted | steps | RUN |
-| function | step errors as function_typical, every corner | RUN | RUN | RUN | errors | 0 | schematic, core extracted | steps | RUN |
-| function_mismatch | step errors, 40 mismatch samples at slow_cold | - | - | RUN | errors | 0 | schematic, core extracted | steps | RUN |
-| test_trip | test-mode trip minus magnetic trip, every corner | RUN | RUN | RUN | mT | -0.5 to 0.5 | schematic, core extracted, DAC code from the bench | testmode | RUN |
-| dac_dnl | test DAC max \|DNL\|, 64 codes, typical | - | RUN | - | LSB | at most 0.5 | schematic, core extracted | dac | RUN |
-| dac_inl | test DAC max \|INL\|, end-point line, typical | - | RUN | - | LSB | at most 1 | schematic, core extracted | dac | RUN |
-| dac_dnl_mismatch | as dac_dnl, 40 mismatch samples at typical | - | - | RUN | LSB | at most 0.5 | schematic, core extracted | dac | RUN |
-| dac_inl_mismatch | as dac_inl, 40 mismatch samples at typical | - | - | RUN | LSB | at most 1 | schematic, core extracted | dac | RUN |
-| supply_current | mean over 100-200 us at 0 mT, test mode off, plate bias and IREF included, typical | - | RUN | - | uA | at most 410 | schematic, core extracted | idd | RUN |
-| startup | constant-gm cell within 2 % of its held-on twin after the ramp, 1 us and 1 ms ramps, every corner | RUN | RUN | RUN | us | at most 20 | schematic, core extracted | startup | RUN |
-| model_bsum_mismatch | \|B_OP + B_RP\|, 40 mismatch samples at every corner | - | - | RUN | mT | at most 2.0 | model | model | RUN |
-| model_agree | model minus chain operate point, every corner | RUN | RUN | RUN | mT | -0.15 to 0.15 | model against schematic, core extracted | agree | RUN |
-| logic_bench | failed tests of the cocotb bench around the model | - | - | RUN | failures | 0 | RTL, Icarus | logic | RUN |
-| logic_reset | output bits unknown after reset | - | - | RUN | outputs | 0 | RTL, Icarus | reset | RUN |
-| slack_slow | worst setup or hold slack, ss -40 C 1.60 V Liberty, 5 % derate | RUN | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | RUN |
-| slack_fast | worst setup or hold slack, ff -40 C 1.95 V Liberty, 5 % derate | RUN | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | RUN |
-| route_violations | routing DRC, antenna and unrouted-net violations | - | - | RUN | violations | 0 | routed database | flow | RUN |
-| noise (stretch) | switch-point noise, estimate from .noise (see Noise), every corner | RUN | RUN | RUN | mT rms | at most 0.25 | model | model | RUN |
-| bop_temperature (stretch) | operate point at -40, 27 and 120 C, tt 1.8 V | RUN | RUN | RUN | mT | 1.7 to 2.3 | schematic, core extracted | trip | RUN |
-| core_bop | operate point of the core alone, plate-equivalent input, every corner | RUN | RUN | RUN | mT | 1.2 to 2.8 | extracted | core | RUN |
-| tdac_entry (own) | DAC injection within 1 % of its final value after test_en rises, code 32, every corner | RUN | RUN | RUN | us | at most 120 | schematic, core extracted | entry | RUN |
-| ina_linear (own) | amplifier incremental gain at +-2.5 mV input against its gain at 0, every corner | RUN | RUN | RUN | % | at most 2 | schematic, core extracted | ina | RUN |
-| latch_offset_mismatch (own) | comparator input offset at V(a) - V(b), clamp open, sigma of 40 samples at slow_cold | - | - | RUN | mV | at most 0.7 | schematic, core extracted | offset | RUN |
-| threshold_mismatch (own) | (V_th,high + V_th,low) / 2 at V(a) - V(b), clamp closed, sigma of 40 samples at slow_cold | - | - | RUN | mV | at most 0.1 | schematic, core extracted | threshold | RUN |
-| clamp_mismatch (own) | step of V(a) - V(b) as the clamp opens, sigma of 40 samples at slow_cold | - | - | RUN | mV | at most 0.3 | schematic, core extracted | clamp | RUN |
-| latch_resolves (own) | wrong decisions with \|V(a) - V(b)\| of 0.5 mV or more, from either state, every corner | RUN | RUN | RUN | decisions | 0 | schematic, core extracted | resolve | RUN |
-| startup_twin (own) | bias current of the held-on twin, 1 us and 1 ms ramps, every corner | RUN | RUN | RUN | uA | 4 to 16 | schematic, core extracted | startup | RUN |
-| steps_operate (own) | latest switch after a +-4.5 mT step (1000 when one never comes), every corner | RUN | RUN | RUN | us | at most 20 | schematic, core extracted | steps | RUN |
-| steps_operate_mismatch (own) | as steps_operate, 40 mismatch samples at slow_cold | - | - | RUN | us | at most 20 | schematic, core extracted | steps | RUN |
-| por_release (own) | rstb release after the end of a 1 us ramp, every corner | RUN | RUN | RUN | us | 2 to 20 | schematic, core extracted | por | RUN |
-| por_release_slow_ramp (own) | rstb release against the end of a 1 ms ramp (negative: before it), every corner | RUN | RUN | RUN | us | -1000 to 0 | schematic, core extracted | por | RUN |
-| por_release_supply (own) | supply at the release of rstb, 1 us and 1 ms ramps, every corner | RUN | RUN | RUN | V | at least 1.0 | schematic, core extracted | por | RUN |
-| por_low (own) | 1 when rstb stays low from vdd = 0.5 V until the bias cell reaches half its current, both ramps, every corner | RUN | RUN | RUN | flag | 1 | schematic, core extracted | por | RUN |
-| por_held (own) | 1 when rstb stays high from its release to 110 us after the ramp, both ramps, every corner | RUN | RUN | RUN | flag | 1 | schematic, core extracted | por | RUN |
-| por_current (own) | por's supply current once released, both ramps, every corner | RUN | RUN | RUN | uA | 0 to 0.5 | schematic, core extracted | por | RUN |
-| powerup_phase (own) | time out is high at -4.5 mT once the supply is half up, 1 us ramp, clk first rising at 2.5 and 4 us, plate offset +-2.5 mV, every corner | RUN | RUN | RUN | us | 0 | schematic, core extracted | powerup | RUN |
-| powerup_slow (own) | time out is high at -4.5 mT from 30 us after a 100 us ramp reaches 1.62 V, plate offset +-2.5 mV, every corner | RUN | RUN | RUN | us | 0 | schematic, core extracted | powerup | RUN |
+| b_op | operate point, field ramp +1.45 to +2.75 mT at 0.05 mT a period, 2.5 mV plate offset, every corner | 1.824 | 2.024 | 2.424 | mT | 1.2 to 2.8 | schematic, core extracted | trip | CI-9 |
+| b_rp | release point, ramp -1.45 to -2.75 mT, as b_op | -2.424 | -2.024 | -1.824 | mT | -2.8 to -1.2 | schematic, core extracted | trip | CI-9 |
+| b_sum | \|B_OP + B_RP\|, 2.5 mV plate offset, every corner | 2e-06 | 2.9e-06 | 4.3e-06 | mT | at most 0.3 | schematic, core extracted | trip | CI-9 |
+| function_typical | step errors, +-4.5 mT steps and 0 mT holds, typical | - | 0 | - | errors | 0 | schematic, core extracted | steps | CI-9 |
+| function | step errors as function_typical, every corner | 0 | 0 | 0 | errors | 0 | schematic, core extracted | steps | CI-9 |
+| function_mismatch | step errors, 40 mismatch samples at slow_cold | - | - | 0 | errors | 0 | schematic, core extracted | steps | CI-9 |
+| test_trip | test-mode trip minus magnetic trip, every corner | -0.337 | -0.062 | 0.163 | mT | -0.5 to 0.5 | schematic, core extracted, DAC code from the bench | testmode | CI-9 |
+| dac_dnl | test DAC max \|DNL\|, 64 codes, typical | - | 0.00027 | - | LSB | at most 0.5 | schematic, core extracted | dac | CI-9 |
+| dac_inl | test DAC max \|INL\|, end-point line, typical | - | 0.00018 | - | LSB | at most 1 | schematic, core extracted | dac | CI-9 |
+| dac_dnl_mismatch | as dac_dnl, 40 mismatch samples at typical | - | - | 0.176 | LSB | at most 0.5 | schematic, core extracted | dac | CI-9 |
+| dac_inl_mismatch | as dac_inl, 40 mismatch samples at typical | - | - | 0.091 | LSB | at most 1 | schematic, core extracted | dac | CI-9 |
+| supply_current | mean over 100-200 us at 0 mT, test mode off, plate bias and IREF included, typical | - | 323.9 | - | uA | at most 410 | schematic, core extracted | idd | CI-9 |
+| startup | constant-gm cell within 2 % of its held-on twin after the ramp, 1 us and 1 ms ramps, every corner | 0 | 2.053 | 2.804 | us | at most 20 | schematic, core extracted | startup | CI-9 |
+| model_bsum_mismatch | \|B_OP + B_RP\|, 40 mismatch samples at every corner | - | - | 0.633 | mT | at most 2.0 | model | model | CI-9 |
+| model_agree | model minus chain operate point, every corner | -0.0095 | -0.0095 | -0.0095 | mT | -0.15 to 0.15 | model against schematic, core extracted | agree | CI-9 |
+| logic_bench | failed tests of the cocotb bench around the model | - | - | 0 | failures | 0 | RTL, Icarus | logic | CI-9 |
+| logic_reset | output bits unknown after reset | - | - | 0 | outputs | 0 | RTL, Icarus | reset | CI-9 |
+| slack_slow | worst setup or hold slack, ss -40 C 1.60 V Liberty, 5 % derate | 0.690 | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | CI-9 |
+| slack_fast | worst setup or hold slack, ff -40 C 1.95 V Liberty, 5 % derate | 0.206 | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | CI-9 |
+| route_violations | routing DRC, antenna and unrouted-net violations | - | - | 0 | violations | 0 | routed database | flow | CI-9 |
+| noise (stretch) | switch-point noise, estimate from .noise (see Noise), every corner | 0.172 | 0.197 | 0.229 | mT rms | at most 0.25 | model | model | CI-9 |
+| bop_temperature (stretch) | operate point at -40, 27 and 120 C, tt 1.8 V | 2.024 | 2.124 | 2.124 | mT | 1.7 to 2.3 | schematic, core extracted | trip | CI-9 |
+| core_bop | operate point of the core alone, plate-equivalent input, every corner | 1.925 | 2.001 | 2.288 | mT | 1.2 to 2.8 | extracted | core | CI-9 |
+| tdac_entry (own) | DAC injection within 1 % of its final value after test_en rises, code 32, every corner | 81.05 | 89.39 | 98.75 | us | at most 120 | schematic, core extracted | entry | CI-9 |
+| ina_linear (own) | amplifier incremental gain at +-2.5 mV input against its gain at 0, every corner | 0.825 | 0.999 | 1.665 | % | at most 2 | schematic, core extracted | ina | CI-9 |
+| latch_offset_mismatch (own) | comparator input offset at V(a) - V(b), clamp open, sigma of 40 samples at slow_cold | - | - | 0.591 | mV | at most 0.7 | schematic, core extracted | offset | CI-9 |
+| threshold_mismatch (own) | (V_th,high + V_th,low) / 2 at V(a) - V(b), clamp closed, sigma of 40 samples at slow_cold | - | - | 0.065 | mV | at most 0.1 | schematic, core extracted | threshold | CI-9 |
+| clamp_mismatch (own) | step of V(a) - V(b) as the clamp opens, sigma of 40 samples at slow_cold | - | - | 0.0012 | mV | at most 0.3 | schematic, core extracted | clamp | CI-9 |
+| latch_resolves (own) | wrong decisions with \|V(a) - V(b)\| of 0.5 mV or more, from either state, every corner | 0 | 0 | 0 | decisions | 0 | schematic, core extracted | resolve | CI-9 |
+| startup_twin (own) | bias current of the held-on twin, 1 us and 1 ms ramps, every corner | 5.598 | 8.055 | 11.25 | uA | 4 to 16 | schematic, core extracted | startup | CI-9 |
+| steps_operate (own) | latest switch after a +-4.5 mT step (1000 when one never comes), every corner | 4.757 | 4.759 | 14.77 | us | at most 20 | schematic, core extracted | steps | CI-9 |
+| steps_operate_mismatch (own) | as steps_operate, 40 mismatch samples at slow_cold | - | - | 14.77 | us | at most 20 | schematic, core extracted | steps | CI-9 |
+| por_release (own) | rstb release after the end of a 1 us ramp, every corner | 9.153 | 9.154 | 9.157 | us | 2 to 20 | schematic, core extracted | por | CI-9 |
+| por_release_slow_ramp (own) | rstb release against the end of a 1 ms ramp (negative: before it), every corner | -409.8 | -289.8 | -159.8 | us | -1000 to 0 | schematic, core extracted | por | CI-9 |
+| por_release_supply (own) | supply at the release of rstb, 1 us and 1 ms ramps, every corner | 1.169 | 1.278 | 1.980 | V | at least 1.0 | schematic, core extracted | por | CI-9 |
+| por_low (own) | 1 when rstb stays low from vdd = 0.5 V until the bias cell reaches half its current, both ramps, every corner | 1.000 | 1.000 | 1.000 | flag | 1 | schematic, core extracted | por | CI-9 |
+| por_held (own) | 1 when rstb stays high from its release to 110 us after the ramp, both ramps, every corner | 1.000 | 1.000 | 1.000 | flag | 1 | schematic, core extracted | por | CI-9 |
+| por_current (own) | por's supply current once released, both ramps, every corner | 0.0048 | 0.0056 | 0.0073 | uA | 0 to 0.5 | schematic, core extracted | por | CI-9 |
+| powerup_phase (own) | time out is high at -4.5 mT once the supply is half up, 1 us ramp, clk first rising at 2.5 and 4 us, plate offset +-2.5 mV, every corner | 0 | 0 | 0 | us | 0 | schematic, core extracted | powerup | CI-9 |
+| powerup_slow (own) | time out is high at -4.5 mT from 30 us after a 100 us ramp reaches 1.62 V, plate offset +-2.5 mV, every corner | 0 | 0 | 0 | us | 0 | schematic, core extracted | powerup | CI-9 |
 
 The trip ramps step 0.05 mT a period, so b_op and b_rp read up to 0.05 mT late and b_sum carries up
 to 0.05 mT of the ramp's step. In signoff/core.toml the drawn core must also have zero DRC errors in
@@ -762,8 +762,10 @@ field is above B_RP.
 The parameters come from two decks that bench model (model/bench.py) runs at signoff's corner and
 sample. model/blocks.spice holds bias_plate, the spinning matrix held in phase 0, the bench plate,
 inject, bias_cgm, core, preamp and latch, with clamp, strobe and state from bench sources (the clamp
-falls in 0.1 ns, as clkgen drives it). Every analysis runs on that one circuit, so all parameters
-belong to the same mismatch sample.
+falls in 0.1 ns, as clkgen drives it). Every analysis runs on that one circuit, so its parameters
+belong to the same mismatch sample. The LSB comes from a second small deck, model/dac.spice, with a
+mismatch draw of its own, because tdac in the main circuit doubled each transient's cost; it feeds
+the test trip only.
 
 | parameter | meaning | deck and analysis |
 |---|---|---|
@@ -778,6 +780,27 @@ belong to the same mismatch sample.
 | V_os,cmp | offset of preamp and latch at V(a) - V(b): five trials within 1 mV of the preamplifier's own offset, else eight within 4 mV | blocks, transient bisection |
 | V_LSB | injected voltage per code: half the difference of V(inp) - V(inn) between the chop states at code 63, over 63 | model/dac.spice, two op |
 | T | temperature | signoff's corner |
+
+Nominal parameters and results at the three corners (bench model, nominal sample, run CI-9):
+
+| parameter | unit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| A |  | 60.55 | 58.05 | 58.66 |
+| f_c | kHz | 235.1 | 192.4 | 290.3 |
+| f_o | kHz | 264.8 | 217.8 | 325.2 |
+| k |  | 0.878 | 0.892 | 0.858 |
+| S_I I_p | uV/mT | 31.26 | 29.64 | 33.93 |
+| slope s | mV/mT | 3.321 | 3.056 | 3.415 |
+| V_th,high | mV | 6.590 | 7.250 | 6.023 |
+| V_th,low | mV | -6.590 | -7.250 | -6.023 |
+| V_os,cmp (nominal) | mV | 0.031 | 0.031 | 0.031 |
+| V_step | uV | -2.75 | -1.09 | -4.19 |
+| e_n at 50 kHz | nV/rtHz | 14.70 | 13.42 | 16.77 |
+| V_LSB | uV | 3.131 | 3.382 | 3.028 |
+| B_OP | mT | 1.994 | 2.383 | 1.774 |
+| B_RP | mT | -1.974 | -2.362 | -1.753 |
+| noise (estimate) | mT rms | 0.197 | 0.172 | 0.229 |
+| trip code |  | 20 | 21 | 20 |
 
 Bench model prints the switch points and every parameter (bop_mt, brp_mt, bsum_mt, hyst_mt,
 noise_mt, gain, gain_open, f3db_closed_khz, f3db_open_khz, bn_closed_khz, bn_open_khz, settled, k,
@@ -815,7 +838,13 @@ is made in four steps:
    sigma_B = e_n sqrt(B_n,c + B_n,o) / (2 sigma S_I I_p).
 
 The estimate takes the density at one frequency as white over the bandwidth. It leaves out the noise
-that the clamp samples on a and b and the comparator's own noise.
+that the clamp samples on a and b and the comparator's own noise, which a hand estimate puts at
+about 29 uV (kT/C on the two 10 pF capacitors) and 25 uV (preamplifier referred to a and b)
+against about 650 uV from the amplifier at V_AB, so both are negligible.
+
+At typical e_n is 14.70 nV/rtHz and B_n,c + B_n,o is 698.8 kHz, which gives 12.3 uV at the input
+and 0.197 mT rms at the switch point. slow_cold gives 0.172 mT and fast_hot 0.229 mT, inside the
+stretch row's 0.25 mT (bench model, nominal sample, run CI-9).
 
 ## Loops and state
 
@@ -878,6 +907,10 @@ drives sign and d5..d0 itself, in the sequence that the sequencer makes, and the
 by its cocotb bench around the model, its Icarus reset test and its flow (rows logic_bench,
 logic_reset, slack_slow, slack_fast and route_violations).
 
+The whole CI run took 214 CPU-minutes (user and system) in run CI-9, over the 150 that a
+two-core machine allows in CI's 120 minutes (pending item ci_time). The DAC bench (59), steps (53),
+trip (34) and testmode (29) take most of it, and none has been shortened yet.
+
 ## Plots
 
 `make plots` draws the first four from a finished signoff run of signoff/shaft_trip.toml, and
@@ -885,23 +918,23 @@ logic_reset, slack_slow, slack_fast and route_violations).
 
 ![Hysteresis at typical](plots/hysteresis.png)
 
-The output against the field over the up and down ramps at typical, bench trip, run RUN.
+The output against the field over the up and down ramps at typical, bench trip, run CI-9.
 
 ![Operate and release points](plots/trip_points.png)
 
 B_OP and B_RP at the three corners and over temperature at typical, with the limits and the stretch
-band, bench trip, run RUN.
+band, bench trip, run CI-9.
 
 ![Test DAC linearity](plots/dac_linearity.png)
 
 DNL and INL of the test DAC at typical against the end-point line, with the envelope of the mismatch
-samples, bench dac, run RUN.
+samples, bench dac, run CI-9.
 
 ![Test-mode trip against magnetic trip](plots/test_trip.png)
 
 The test-mode trip against the magnetic operate point at the three corners, with the test_trip limit
-about identity, bench testmode, run RUN.
+about identity, bench testmode, run CI-9.
 
 ![The drawn core](plots/core.png)
 
-The drawn core (213 x 489 um), `make core-plot`, run RUN.
+The drawn core (213 x 489 um), `make core-plot`, from build/gds/core.gds as layout/core.py draws it.
