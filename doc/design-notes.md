@@ -297,6 +297,8 @@ on a clean clone of commit c0d8990) unless a row says otherwise.
 | ina budgets (linearity at 5 mV, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row; their cost is in doc/datasheet.md, What is not met |
 | k >= 0.96 | 0.916-0.935 (scratch, commit c0d8990) | 0 | re-budgeted (entry 24), pending k_budget |
 | latch_offset_mismatch (0.7 mV sigma at slow_cold) | met: 0.591 mV (0.827 before), run CI-6 | 1 (entry 43) | closed |
+| CI within 150 CPU-minutes | 214 CPU-minutes, run CI-9 | 1 (entry 46, reverted) | open, pending ci_time |
+| sequencer's gate netlist in the chain's testmode | did not finish at typical within 30 minutes | 1 (entry 45) | open, pending sequencer |
 
 The amplifier's budget misses and what they cost the binding rows are given in doc/datasheet.md
 (What is not met).
