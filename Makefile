@@ -3,11 +3,15 @@ SHELL := /bin/bash
 CONFIG := signoff/shaft_trip.toml
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff sizing pending clean crossings mismatch
+.PHONY: sim setup test pytest signoff sizing pending clean crossings mismatch
 
 # The main job: the whole chain, transistors, at the typical corner; prints the trip points.
-sim: extract
+sim: setup extract
 	signoff sim $(CONFIG) trip --corner typical --samples 0 --at temp=27
+
+# The Python packages that the scripts import, as .ci/run installs them
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # The tests: the project's own measurement code, then both sign-off runs, whole (the drawn
 # core, then the chain on the extracted core).
@@ -16,7 +20,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract
+signoff: extract cosim
 	@mkdir -p build
 	@echo "== signoff/pending (open items, printed by CI)"; cat signoff/pending
 	@failed=0; for config in signoff/core.toml $(CONFIG); do \
@@ -31,7 +35,7 @@ sizing:
 
 # Each block's shortest bench and the whole chain at the crossings, outside CI; three
 # simulations at once. The table is written whatever the verdict, then a failed run fails.
-crossings: extract
+crossings: extract cosim
 	@mkdir -p build/crossings
 	@set -o pipefail; signoff run signoff/crossings.toml -j 3 --out build/crossings/signoff \
 	  | tee build/crossings/signoff-run.log; \
@@ -82,10 +86,12 @@ clean:
 	rm -rf build
 
 # The sequencer through the kit's stock OpenROAD flow (build/flow, about 2 CPU-minutes), then
-# its routed netlist as SPICE of the kit's cells, which spice/shaft_trip.spice includes.
-.PHONY: flow gates
+# its routed netlist as SPICE of the kit's cells and as Verilog, and the d_cosim view made from
+# its port list. The outputs of `make gates` are committed.
+.PHONY: flow gates cosim
 SEQ_NETLIST := build/flow/results/sky130hd/seq/base/6_final.v
 KIT_CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 flow: build/flow/figures.txt
 	@cat $<
@@ -96,6 +102,16 @@ build/flow/figures.txt: rtl/seq.sv flow/config.mk flow/seq.sdc flow/sta.tcl flow
 
 gates: spice/seq_gates.spice
 
-spice/seq_gates.spice: build/flow/figures.txt flow/gates.tcl
-	GATES_NETLIST=$(SEQ_NETLIST) GATES_OUTPUT=$@ GATES_KIT_SPICE=$(KIT_CELLS_SPICE) \
-	  TMPDIR=/tmp yosys -q -l build/flow/gates.log -c flow/gates.tcl
+spice/seq_gates.spice: build/flow/figures.txt flow/gates.tcl flow/cosim.py
+	GATES_NETLIST=$(SEQ_NETLIST) GATES_OUTPUT=$@ GATES_VERILOG=rtl/seq_gates.v \
+	  GATES_KIT_SPICE=$(KIT_CELLS_SPICE) TMPDIR=/tmp yosys -q -l build/flow/gates.log -c flow/gates.tcl
+	$(PYTHON) flow/cosim.py $@ rtl/seq_gates.v rtl/seq_cosim.v spice/seq_cosim.spice
+
+# The sequencer's gate netlist with the kit's functional cell models, compiled for Icarus: the
+# simulation that bench testmode runs in d_cosim (a build step, as the extraction is).
+cosim: build/cosim/seq.vvp
+
+build/cosim/seq.vvp: rtl/seq_cosim.v rtl/seq_gates.v
+	@mkdir -p build/cosim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s seq_cosim -o $@ rtl/seq_cosim.v rtl/seq_gates.v \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v

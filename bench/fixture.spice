@@ -1,10 +1,12 @@
-* shaft-trip whole-chain fixture: supply, IREF, clocks, plate, tester inputs and the pin load
+* shaft-trip whole-chain fixture: supply, IREF, clocks and plate
 .include ../spice/hall_afe.spice
 .include models/hall_plate.spice
 
 * gear: the trapezoidal rule with 100 ns steps across the phase edges flipped a regenerated
 * StrongARM in ngspice with no physical cause (doc/design-notes.md, entry 18)
-.options reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear
+* bypass: idle devices keep their last evaluation, about a quarter less CPU with the same
+* figures (entry 49)
+.options reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear bypass=1
 * a row's `at` overrides these: signoff's .param lines come after the deck's
 .param rplate = 1
 .param doff = 100.5
@@ -26,16 +28,3 @@ rclk clk_s clk 1k
 rclkb clkb_s clkb 1k
 
 xplate a b c d bmt hall_plate rscale={rplate} doff={doff}
-
-* tester inputs through 1 kOhm from the deck's *_s sources
-rten ten_s test_en 1k
-rsign sign_s sign 1k
-rd5 d5_s d5 1k
-rd4 d4_s d4 1k
-rd3 d3_s d3 1k
-rd2 d2_s d2 1k
-rd1 d1_s d1 1k
-rd0 d0_s d0 1k
-
-xdut vdd 0 clk clkb iref a b c d test_en sign d5 d4 d3 d2 d1 d0 out hall_afe
-cout out 0 1p

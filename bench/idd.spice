@@ -1,5 +1,6 @@
 * idd: supply current of the whole chain, plate bias and IREF included (row supply_current)
 .include fixture.spice
+.include afe_pins.spice
 
 * 0 mT, test mode off
 vbmt bmt 0 0

@@ -1,7 +1,10 @@
-powerup: the whole chain powering up at -4.5 mT (rows powerup_phase, powerup_slow)
+powerup: the whole chain powering up at a constant field (rows powerup_phase, powerup_slow, powerup_zero)
 .include fixture.spice
+.include afe_pins.spice
 
-vbmt bmt 0 -4.5
+* field, 1 V is 1 mT
+.param bfield = -4.5
+vbmt bmt 0 {bfield}
 
 * test mode off
 vten ten_s 0 0

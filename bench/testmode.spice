@@ -1,44 +1,52 @@
-* testmode: test-mode trip against the magnetic trip (row test_trip)
+* testmode: test-mode trip with the sequencer against the magnetic trip (rows test_trip, test_entry)
 .include fixture.spice
+.include ../spice/shaft_trip.spice
+.include ../spice/seq_cosim.spice
 
-* field, test_en and sign
-* out is set low by -4.5 mT, the magnetic ramp operates it, and test mode then starts with out
-* high: a release (sign = 1, code 63, two periods), then the code ramp at 0 mT. The DAC's bias
-* lines need ~0.4 ms from power-up, which the magnetic ramp covers. Every change lands 250 ns
+* the sequencer's gate netlist in Icarus, compiled by `make cosim`
+.model seq_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/seq.vvp"]
+
+* field and test_en
+* +4.5 mT from power-up sets out high by the first decision after the power-on reset, and test
+* mode is entered at 0 mT right after it, the earliest entry with out set. Once the sequencer is
+* done, test mode ends and -4.5 mT sets out low for the magnetic ramp. Every change lands 250 ns
 * after CLK rises, just after the clamp opens.
-vbmt bmt 0 pwl(0 -4.5 35.15u -4.5 35.25u 1.45 555.25u 2.75 555.35u 0)
-vten ten_s 0 pwl(0 0 555.25u 0 555.255u {vdd})
-vsign sign_s 0 pwl(0 0 555.25u 0 555.255u {vdd} 575.25u {vdd} 575.255u 0)
+vbmt bmt 0 pwl(0 4.5 25.15u 4.5 25.25u 0 1005.15u 0 1005.25u -4.5 1025.15u -4.5 1025.25u 1.6 1225.25u 2.6)
+vten ten_s 0 pwl(0 0 25.25u 0 25.255u {vdd} 1005.25u {vdd} 1005.255u 0)
 
-* code staircase, a stand-in for the sequencer
-bcode code 0 v = time < 555.25u ? 0 : time < 575.25u ? 63 : min(14 + floor((time - 575.25u)/40u), 63)
-bd5 d5_r 0 v = {vdd}*(floor(v(code)/32 + 1e-6) - 2*floor(v(code)/64 + 1e-6))
-bd4 d4_r 0 v = {vdd}*(floor(v(code)/16 + 1e-6) - 2*floor(v(code)/32 + 1e-6))
-bd3 d3_r 0 v = {vdd}*(floor(v(code)/8 + 1e-6) - 2*floor(v(code)/16 + 1e-6))
-bd2 d2_r 0 v = {vdd}*(floor(v(code)/4 + 1e-6) - 2*floor(v(code)/8 + 1e-6))
-bd1 d1_r 0 v = {vdd}*(floor(v(code)/2 + 1e-6) - 2*floor(v(code)/4 + 1e-6))
-bd0 d0_r 0 v = {vdd}*(floor(v(code) + 1e-6) - 2*floor(v(code)/2 + 1e-6))
+* start code 15, so the ramp crosses the carry into 16
+vst5 st5_s 0 0
+vst4 st4_s 0 0
+vst3 st3_s 0 {vdd}
+vst2 st2_s 0 {vdd}
+vst1 st1_s 0 {vdd}
+vst0 st0_s 0 {vdd}
 
-* tester drivers
-* 1 kOhm and 2 pF give ~2 ns edges ahead of the fixture's 1 kOhm
-rd5r d5_r d5_s 1k
-rd4r d4_r d4_s 1k
-rd3r d3_r d3_s 1k
-rd2r d2_r d2_s 1k
-rd1r d1_r d1_s 1k
-rd0r d0_r d0_s 1k
-cd5 d5_s 0 2p
-cd4 d4_s 0 2p
-cd3 d3_s 0 2p
-cd2 d2_s 0 2p
-cd1 d1_s 0 2p
-cd0 d0_s 0 2p
+* tester inputs through 1 kOhm
+rten ten_s test_en 1k
+rst5 st5_s start5 1k
+rst4 st4_s start4 1k
+rst3 st3_s start3 1k
+rst2 st2_s start2 1k
+rst1 st1_s start1 1k
+rst0 st0_s start0 1k
+
+xdut vdd 0 clk clkb iref a b c d test_en start5 start4 start3 start2 start1 start0 out
++ trip5 trip4 trip3 trip2 trip1 trip0 done shaft_trip
+cout out 0 1p
+ctrip5 trip5 0 1p
+ctrip4 trip4 0 1p
+ctrip3 trip3 0 1p
+ctrip2 trip2 0 1p
+ctrip1 trip1 0 1p
+ctrip0 trip0 0 1p
+cdone done 0 1p
 
 .control
-save bmt out vdd test_en sign d5 d4 d3 d2 d1 d0
-tran 20n 1175u 0 100n
+save bmt out vdd test_en done trip5 trip4 trip3 trip2 trip1 trip0 xdut.sign xdut.d5 xdut.d4 xdut.d3 xdut.d2 xdut.d1 xdut.d0
+tran 20n 1230u 0 100n
 set wr_singlescale
 set wr_vecnames
-wrdata testmode.dat v(bmt) v(out) v(vdd) v(test_en) v(sign) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata testmode.dat v(bmt) v(out) v(vdd) v(test_en) v(done) v(trip5) v(trip4) v(trip3) v(trip2) v(trip1) v(trip0) v(xdut.sign) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 .endc
 .end

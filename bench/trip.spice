@@ -1,5 +1,6 @@
 * trip: operate and release points of the whole chain (rows b_op, b_rp, b_sum, bop_temperature)
 .include fixture.spice
+.include afe_pins.spice
 
 * field, 1 V is 1 mT
 vbmt bmt 0 pwl(0 -4.5 25.15u -4.5 25.25u 1.45 285.25u 2.75 285.35u 4.5 315.15u 4.5 315.25u -1.45 575.25u -2.75)

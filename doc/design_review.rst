@@ -1,7 +1,7 @@
 Design review
 =============
 
-Four reviews have read shaft-trip. The review of the plan (R1-R10) read the specification, the
+The reviews below have read shaft-trip. The review of the plan (R1-R10) read the specification, the
 locked rows and the whole plan side by side, by reading only. A second reading of the plan
 (S1, S2) found two cases that were then checked against the benches as built. The review of the
 first cut (P1-P5) read the netlists of the whole chain, a clean-clone CI run (1828 s,
@@ -19,16 +19,28 @@ specification and ran its own cocotb cases and mutants of seq.sv in Icarus; it r
 simulation, no flow and no ngspice bench. The review of the model (M1-M3) read model/,
 its decks and tests and bench agree against the specification, ran bench model at the three
 corners and over a few mismatch samples, agree once on a mutated copy, and mutants of the model
-against its tests; it compared no mismatch sample of the model with the chain.
+against its tests; it compared no mismatch sample of the model with the chain. The review of
+the finished specification (T1-T7) read every block, the benches and their post code,
+layout/reduce.py against Magic's extraction, the model and the sequencer, a clean-clone CI run
+(SIGNOFF PASS, 195 CPU-minutes), probes of steps at fast_hot and slow_cold and one power-up run at
+0 mT; T7 and B2-B3 come from the reading of the plan beyond the specification, by reading only.
+The review of the sequencer in the chain (G1-G7) read the change that put the gate netlist into
+bench testmode against the specification and the plan, ran testmode at slow_cold and fast_hot,
+testmode with the entry wait mutated to 12 and to 1 periods (rebuilt through the flow and the
+cosim), a lockstep comparison of seq.sv and the gate netlist in Icarus, the cocotb bench on the
+gate netlist with a mutated bit, replays of testmode tables through bench/post/chain.py, and a
+scratch power-up deck of the DAC at the three corners and three crossings; it ran no whole
+``signoff run``, no mismatch sample and testmode at no crossing.
 
 A case is blocking where it fails a binding row or lets a check pass a broken circuit, major
 where it leaves a requirement unchecked or takes most of a budget, and minor where it concerns
 the form of the project.
 
-Every figure is transistor level on the schematic with estimated wire loads, since no layout is
-drawn yet. Run CI-1 is ``bash .ci/run`` on a clean clone of commit 510da7d, and run CI-2 is the
+Every figure up to D1 is transistor level on the schematic with estimated wire loads; later
+ones run on the extracted core. Run CI-1 is ``bash .ci/run`` on a clean clone of commit 510da7d, and run CI-2 is the
 same on commit 3d238a5, which repeated every figure of CI-1. Run CI-4 is the same on commit
-c0d8990 (SIGNOFF OPEN, 1186 s, 145 CPU-minutes). A run marked sim is
+c0d8990 (SIGNOFF OPEN, 1186 s, 145 CPU-minutes), and run CI-10 the same on commit 5d54885, with
+the core extracted and the sequencer in the chain (see the README). A run marked sim is
 ``signoff sim signoff/shaft_trip.toml BENCH`` on the blocks of that commit, and scratch marks a
 copy of a bench's deck with one change. Three figures in a row are typical, slow_cold and
 fast_hot.
@@ -328,3 +340,125 @@ fast_hot.
        poles in both orders.
      - tests/test_model.py.
 
+   * - T1
+     - The sequencer had never run against the chain. Bench testmode drove the code from a
+       stand-in that changed it 250 ns after CLK rose, while seq changes it at CLK's rise,
+       120-190 ns before the clamp opens.
+     - major
+     - testmode runs the IP top with the sequencer's routed gate netlist in Icarus under
+       d_cosim (spice/seq_cosim.spice), and reads trip5..trip0 after done.
+     - test_trip (CI-10): -0.074 / -0.374 / +0.176 mT, trip code 20 / 21 / 20 from the
+       sequencer's pins, equal to the DAC pins' code at out's rise.
+   * - T2
+     - Power-up was checked only at -4.5 mT, where a false high clears at the next decision. At
+       0 mT the hysteresis would hold it.
+     - major
+     - Own rows powerup_zero (0 mT, 1 us and 100 us ramps) and powerup_zero_reversed (the same
+       with the plate offset reversed). The second fails on the 100 us ramp (G1) and stands in
+       signoff/pending.
+     - powerup_zero (CI-10): 0 us high at every corner and both ramps. powerup_zero_reversed:
+       0 us on the 1 us ramp, 45.0 / 35.0 / 55.0 us on the 100 us ramp.
+   * - T3
+     - The SR latch's and por's 100 fF holders answered a flip that may be numerical, and no rerun
+       without them with the tolerance tightened had been made.
+     - major
+     - Rerun (design notes, entry 48): the flip is numerical, gone with trtol = 1, reltol = 1e-5,
+       chgtol = 1e-16 or 1 ns points at the edges, at 1.75-2.8 times the CPU. Without the holders
+       1 of 40 samples failed at the chain's tolerances. The holders stay, and their comment
+       says what they answer.
+     - steps over 40 samples at slow_cold with and without the holders and with trtol = 1 (sim);
+       function_mismatch (CI-10): 0 errors.
+   * - T4
+     - Crossings ran no trip or testmode, so b_op, b_rp, b_sum and test_trip were not shown at
+       ff 1.98 V -40 C with res high or at ss 1.62 V 120 C with res low.
+     - major
+     - trip and testmode with their rows at slow_hot and fast_cold in signoff/crossings.toml,
+       printed by bench/post/crossings_table.py.
+     - make crossings on commit 32c7b9b: B_OP 1.874 / 2.274 mT, b_sum below the grid,
+       test_trip +0.176 / -0.324 mT at slow_hot / fast_cold (the latter by the fixed post on
+       the run's table, design notes entry 55).
+   * - T5
+     - b_op, b_rp and b_sum are read on a 0.05 mT grid and agree on a 0.02 mT grid, and "0.000"
+       means below the grid.
+     - minor
+     - The grids stand beside the figures in the README and the datasheet.
+     - README, doc/datasheet.md.
+   * - T6
+     - The test trip reads V_th / (k A I_LSB R_inj). It cannot see the real plate's sensitivity,
+       which the bench plate fixes at 310 V/AT.
+     - minor
+     - The datasheet says what the test trip measures, what it cannot see and how a tester
+       relates it to the magnetic operate point.
+     - doc/datasheet.md (Test mode, What the test trip measures).
+   * - T7
+     - A tester that raises test_en 100 us after power-up got a release on a DAC at half its LSB:
+       the DAC's lines take 0.41 / 0.49 / 0.33 ms from power-up and the sequencer waited 12
+       periods from test_en.
+     - blocking
+     - ENTRY_WAIT = 56 periods, so the release comes 0.59 ms after test_en. testmode enters
+       25.25 us after power-up. Own rows test_entry, test_release and tdac_powerup.
+     - test_entry (CI-10): 24.4 / 24.3 / 24.4 us; test_release 589.75 us; tdac_powerup
+       403.6 / 475.1 / 323.7 us after test_en.
+   * - B2
+     - The CPU plan rested on fixes that the design notes refuted, and a run tuned just under
+       150 CPU-minutes goes over under load.
+     - major
+     - The dac bench as one operating point and one transient (entry 47), bypass in the fixture
+       (entry 49), shorter steps and testmode (entry 54), a CPU table per bench in the README.
+       The cost of the XSPICE bridges is entry 53.
+     - CI-10: 126 CPU-minutes (1084 s wall), CI-11: 142; README, CPU table.
+   * - B3
+     - As T7, from the reading of the plan beyond the specification.
+     - blocking
+     - As T7.
+     - As T7.
+   * - G1
+     - powerup_zero_reversed failed at every corner and stood in no pending row, so the run
+       would end SIGNOFF FAIL. After a 100 us ramp with the plate offset reversed the part holds
+       a false operate at 0 mT.
+     - blocking
+     - Listed in signoff/pending with its cause (design notes, entry 52). Not fixed: the power-on
+       reset releases on the bias cell, which cannot see IREF still ramping.
+     - CI-10: SIGNOFF OPEN with that one row open.
+   * - G2
+     - No row checked that the entry wait covers the DAC's start. The sequencer rebuilt with an
+       entry wait of 12 and of 1 period passed test_trip and test_entry, because the ramp from
+       code 15 spends over 200 us below the trip.
+     - major
+     - Own rows test_release (at least 580 us after test_en) and tdac_powerup (the DAC within 1 %
+       of its value at most 570 us after test_en raised 10 us after a 1 us ramp).
+     - CI-10: test_release 589.75 us; the mutant with 12 periods releases at 175 us and fails it
+       (review run).
+   * - G3
+     - A gate netlist left behind by a change of rtl/seq.sv passed CI, because the logic rows ran
+       the RTL and testmode the committed gates. seq.sv with the old entry wait differed from the
+       gates in 61042 of 70497 cycles of a lockstep run.
+     - major
+     - Own row logic_gates_bench runs the cocotb bench on rtl/seq_gates.v with the kit's
+       functional cell models, every case but the one that sets the RTL's own registers.
+     - logic_gates_bench (CI-10): 0 failures. A trip_code[3] stuck at 0 in the gates fails its
+       noisy_runs case (review run).
+   * - G4
+     - The trip pins were checked at one code a corner (20, 21, 20), so two swapped or stuck trip
+       bits passed, and xseq in spice/shaft_trip.spice was a hand-written positional list.
+     - major
+     - The gate-level cocotb bench of G3 checks trip_code at many codes. tests/test_cosim.py
+       checks that both views of seq share one port list and that xseq connects each port to its
+       net.
+     - tests/test_cosim.py; logic_gates_bench.
+   * - G5
+     - testmode with d_cosim cost about twice the stand-in's CPU, and the new power-up rows added
+       12 runs, on a run already over its budget.
+     - major
+     - Entries 47, 49, 53 and 54; the per-bench CPU table in the README.
+     - CI-10: 126 CPU-minutes, testmode 39 of them.
+   * - G6
+     - The datasheet, signoff/pending and a Makefile comment still described the old sequence.
+     - minor
+     - Rewritten.
+     - The tree.
+   * - G7
+     - Three .orig files from a patch were left in the tree.
+     - minor
+     - Removed.
+     - The tree.

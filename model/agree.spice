@@ -1,6 +1,7 @@
 * agree: the whole chain's operate point on a narrow ramp around the model's (bmodel, in mT)
 * Included by model/agree.py after the corner's header and cells and .param bmodel.
 .include ../bench/fixture.spice
+.include ../bench/afe_pins.spice
 
 * state set low by -4.5 mT as in bench trip, then bmodel -0.4 to +0.4 mT at 0.02 mT a period
 vbmt bmt 0 pwl(0 -4.5 25.15u -4.5 25.25u {bmodel - 0.4} 425.25u {bmodel + 0.4})

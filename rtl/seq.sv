@@ -1,5 +1,5 @@
 module seq #(
-    parameter int ENTRY_WAIT = 12,  // chopping periods for the DAC to settle after test_en rises
+    parameter int ENTRY_WAIT = 56,  // chopping periods for the DAC to settle, from power-up at worst
     parameter int RELEASE = 2,      // periods at code 63, sign = 1
     parameter int STEP = 4,         // periods a code
     parameter int RELEASE_MAX = 16  // periods at most for out to fall in the release

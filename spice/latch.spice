@@ -46,10 +46,10 @@ xmsb_n1 srqb rst_n nqb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmsb_n2 nqb srq nqc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsb_n3 nqc rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* state holders, 100 fF each: ngspice accepts a time step whose charge error stays below
-* trtol x chgtol (7e-14 C), more than a 2 fF node's whole charge, and such a node flipped within
-* one step at a clock edge (out fell 170 ns after CLK rose, slow_cold, one mismatch sample of
-* steps); with 100 fF that sample and all 40 at slow_cold came out clean
+* state holders, 100 fF each, against a solver flip: at the chain's tolerances the 2 fF latch
+* swapped within one accepted time step at a clock edge with no set or reset asserted (steps,
+* slow_cold, one of 40 samples), and the same sample was clean with trtol = 1 or reltol = 1e-5,
+* which double the chain's CPU (doc/design-notes.md, entries 33 and 48)
 xc_hq srq vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc_hqb srqb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

@@ -1,6 +1,6 @@
-* shaft_trip: the front end with its test-mode sequencer as kit standard cells
-* hall_afe comes from the deck (bench/fixture.spice includes it)
-.include seq_gates.spice
+* shaft_trip: the front end with its test-mode sequencer
+* hall_afe and one view of seq come from the includer: spice/seq_gates.spice (kit cells, the
+* view for LVS) or spice/seq_cosim.spice (the gate netlist in Icarus, bench testmode)
 
 .subckt shaft_trip vdd vss clk clkb iref a b c d test_en start5 start4 start3 start2 start1 start0
 + out trip5 trip4 trip3 trip2 trip1 trip0 done

@@ -144,6 +144,26 @@ def test_garbled_files_fail(tmp_path):
     assert run("trip", str(short))[0] != 0
 
 
+def test_repeated_time_point_keeps_the_later_row(tmp_path):
+    path = trip_table(tmp_path / "t.dat", 2.0, -2.0)
+    names = open(path).readline().split()
+    rows = read_rows(path)
+    k = len(rows) // 2
+    garbage = (rows[k][0], 99.0, 99.0, 99.0)  # an earlier row at the same time is dropped
+    doubled = write(tmp_path / "d.dat", names, rows[:k] + [garbage] + rows[k:])
+    assert run("trip", doubled) == run("trip", path)
+    cols = chain.read_table(doubled, ["time"])
+    assert len(cols["time"]) == len(rows) and 99.0 not in cols["v(bmt)"]
+
+
+def test_time_going_back_fails(tmp_path):
+    path = trip_table(tmp_path / "t.dat", 2.0, -2.0)
+    names = open(path).readline().split()
+    rows = read_rows(path)
+    rows[5], rows[6] = rows[6], rows[5]
+    assert run("trip", write(tmp_path / "b.dat", names, rows))[0] != 0
+
+
 def test_trip_wrong_stimulus_fails(tmp_path):
     rows = [(k * DT, 0.0, 0.0, VDD) for k in range(100)]
     path = write(tmp_path / "z.dat", ["time", "v(bmt)", "v(out)", "v(vdd)"], rows)
@@ -152,10 +172,9 @@ def test_trip_wrong_stimulus_fails(tmp_path):
 
 # steps
 
-def steps_table(path, delays, start_high=False, glitch_at=None):
-    """Levels -4.5, 0, +4.5, 0, -4.5, 0 of 40 us; out follows the i-th +-4.5 step after
-    delays[i] (None: never). glitch_at: a 1 us pulse on out at that time."""
-    levels = [-4.5, 0.0, 4.5, 0.0, -4.5, 0.0]
+def steps_table(path, delays, start_high=False, glitch_at=None, levels=(-4.5, 0.0, 4.5, 0.0, -4.5, 0.0)):
+    """Levels of 40 us (by default -4.5, 0, +4.5, 0, -4.5, 0); out follows the i-th +-4.5 step
+    after delays[i] (None: never). glitch_at: a 1 us pulse on out at that time."""
     seg, step = 40e-6, 0.5e-6
     switch_times, k = [], 0
     for i, lv in enumerate(levels):
@@ -177,6 +196,16 @@ def steps_table(path, delays, start_high=False, glitch_at=None):
             out = VDD - out
         rows.append((t, levels[min(int(t / seg), len(levels) - 1)], out, VDD))
     return write(path, ["time", "v(bmt)", "v(out)", "v(vdd)"], rows)
+
+
+def test_steps_sequence_of_the_bench(tmp_path):
+    # the deck's levels: -4.5, +4.5, 0, -4.5, 0
+    levels = (-4.5, 4.5, 0.0, -4.5, 0.0)
+    code, fig = run("steps", steps_table(tmp_path / "s.dat", [5e-6, 15e-6], levels=levels))
+    assert code == 0
+    assert fig == {"step_errors": 0, "latency_us": pytest.approx(15.0, abs=0.6)}
+    code, fig = run("steps", steps_table(tmp_path / "t.dat", [5e-6, None], levels=levels))
+    assert fig["step_errors"] == 1 and fig["latency_us"] == chain.NO_LATENCY_US
 
 
 def test_steps_clean_run(tmp_path):
@@ -258,33 +287,47 @@ def test_steps_unknown_level_fails(tmp_path):
 
 # testmode
 
-def tm_table(path, bop, trip_code, release_works=True):
-    names = ["time", "v(bmt)", "v(out)", "v(vdd)", "v(test_en)", "v(sign)"] + \
-            [f"v(d{b})" for b in range(6)]
+def tm_table(path, bop, trip_code, release_works=True, reported=None, start=15, done_rises=True):
+    """The testmode sequence: power-up at +4.5 mT, test entry, the sequencer's wait, release and
+    code ramp from start, done with the reported code on the trip pins, then the magnetic ramp."""
+    names = ["time", "v(bmt)", "v(out)", "v(vdd)", "v(test_en)", "v(done)", "v(xdut.sign)"] + \
+            [f"v(xdut.d{b})" for b in range(6)] + [f"v(trip{b})" for b in range(6)]
+    reported = trip_code if reported is None else reported
     rows, t = [], 0.0
-    out = 0.0
-    def add(b, ten, sgn, code, n):
-        nonlocal t, out
+    out, finished = 0.0, False
+    def add(b, ten, sgn, code, n, supply=VDD):
+        nonlocal t, out, finished
         held = 0
         for _ in range(n):
-            if ten == 0 and b <= -4.4:
-                out = 0.0
+            if ten == 0:
+                finished = False
+                if b <= -4.4:
+                    out = 0.0
+                if b >= 4.4 or (bop is not None and 1.05 <= b <= 2.95 and b >= bop):
+                    out = VDD
             if ten and sgn and code == 63 and release_works:
                 out = 0.0
-            if ten == 0 and bop is not None and 1.05 <= b <= 2.95 and b >= bop:
-                out = VDD
             if ten and not sgn and trip_code is not None and code >= trip_code and held >= 2:
                 out = VDD  # two rows after the code arrives, as the chain's latency
+                finished = done_rises
             held += 1
             bits = [VDD * ((code >> bit) & 1) for bit in range(6)]
-            rows.append((t, b, out, VDD, VDD * ten, VDD * sgn, *bits))
+            trip = [VDD * ((reported >> bit) & 1) if finished else 0.0 for bit in range(6)]
+            rows.append((t, b, out, supply, VDD * ten, VDD * finished, VDD * sgn, *bits, *trip))
             t += DT
+    for k in range(10):
+        add(4.5, 0, 0, 0, 1, supply=VDD * k / 10)
+    add(4.5, 0, 0, 0, 20)
+    add(0.0, 1, 0, 0, 30)
+    add(0.0, 1, 1, 63, 20)
+    for code in range(start, 31):
+        add(0.0, 1, 0, code, 4)
+        if finished:
+            add(0.0, 1, 0, code, 20)
+            break
     add(-4.5, 0, 0, 0, 20)
     for k in range(181):
         add(1.1 + 0.01 * k, 0, 0, 0, 1)
-    add(0.0, 1, 1, 63, 20)
-    for code in range(10, 31):
-        add(0.0, 1, 0, code, 4)
     return write(path, names, rows)
 
 
@@ -293,7 +336,13 @@ def test_testmode_known_answer(tmp_path):
     assert code == 0
     assert fig["bop_mag_mt"] == pytest.approx(2.0, abs=0.011)
     assert fig["trip_code"] == 22
+    assert fig["ramp_code"] == 22
+    assert fig["done"] == 1
     assert fig["trip_err_mt"] == pytest.approx(2.15 - 2.0, abs=0.011)
+    # the supply reaches 1.62 V at row 9 and test_en rises at row 30
+    assert fig["entry_us"] == pytest.approx(21 * DT * 1e6, abs=1e-6)
+    # 30 rows of entry wait
+    assert fig["release_us"] == pytest.approx(30 * DT * 1e6, abs=1e-6)
 
 
 def test_testmode_error_sign(tmp_path):
@@ -312,7 +361,46 @@ def test_testmode_failed_release_fails_the_row(tmp_path):
 def test_testmode_no_trip_fails_the_row(tmp_path):
     code, fig = run("testmode", tm_table(tmp_path / "m.dat", 2.0, None))
     assert code == 0
+    assert fig["done"] == 0
     assert fig["trip_err_mt"] == chain.NO_TRIP_MT
+
+
+def test_testmode_no_done_fails_the_row(tmp_path):
+    code, fig = run("testmode", tm_table(tmp_path / "m.dat", 2.0, 22, done_rises=False))
+    assert code == 0
+    assert fig["ramp_code"] == 22
+    assert fig["done"] == 0
+    assert fig["trip_err_mt"] == chain.NO_TRIP_MT
+
+
+@pytest.mark.parametrize("reported", [21, 23])
+def test_testmode_report_unlike_the_pins_fails_the_row(tmp_path, reported):
+    code, fig = run("testmode", tm_table(tmp_path / "m.dat", 2.0, 22, reported=reported))
+    assert code == 0
+    assert fig["trip_code"] == reported
+    assert fig["trip_err_mt"] == chain.NO_TRIP_MT
+
+
+def test_testmode_trip_at_the_start_code_fails_the_row(tmp_path):
+    code, fig = run("testmode", tm_table(tmp_path / "m.dat", 2.0, 15, start=15))
+    assert code == 0
+    assert fig["trip_code"] == 15
+    assert fig["trip_err_mt"] == chain.NO_TRIP_MT
+
+
+def test_testmode_ramp_without_a_carry_fails_the_row(tmp_path):
+    code, fig = run("testmode", tm_table(tmp_path / "m.dat", 2.0, 22, start=17))
+    assert code == 0
+    assert fig["trip_code"] == 22
+    assert fig["trip_err_mt"] == chain.NO_TRIP_MT
+
+
+def test_testmode_entry_before_the_supply_fails(tmp_path):
+    path = tm_table(tmp_path / "m.dat", 2.0, 22)
+    rows = read_rows(path)
+    names = open(path).readline().split()
+    rows = [(r[0], r[1], r[2], 0.5 * VDD if i < 60 else r[3], *r[4:]) for i, r in enumerate(rows)]
+    assert run("testmode", write(tmp_path / "n.dat", names, rows))[0] != 0
 
 
 def test_testmode_wrong_bench_fails(tmp_path):
@@ -331,6 +419,7 @@ def test_trip_edge_at_ramp_start_is_not_bracketed(tmp_path):
 def test_testmode_first_code_trip_is_not_bracketed(tmp_path):
     code, fig = run("testmode", tm_table(tmp_path / "m.dat", 2.0, 10))
     assert code == 0
+    assert fig["ramp_code"] == 15
     assert fig["trip_err_mt"] == chain.NO_TRIP_MT
     code, fig = run("testmode", tm_table(tmp_path / "n.dat", 1.1, 20))
     assert code == 0
@@ -410,15 +499,16 @@ def test_resolve_too_few_judged_fails(tmp_path):
 
 # powerup
 
-def powerup_table(path, ramp_s, pulses, end_s=60e-6, final=VDD):
-    """Supply ramped from 0 to final over ramp_s at -4.5 mT; out is high during each
-    (start, stop) of pulses, else low."""
+def powerup_table(path, ramp_s, pulses, end_s=60e-6, final=VDD, field=-4.5):
+    """Supply ramped from 0 to final over ramp_s at a field in mT (a number, or a function of
+    time); out is high during each (start, stop) of pulses, else low."""
     rows = []
     for j in range(int(end_s / 0.1e-6) + 1):
         t = j * 0.1e-6
         vdd = final * min(t / ramp_s, 1.0)
         high = any(a <= t < b for a, b in pulses)
-        rows.append((t, -4.5, vdd if high else 0.0, vdd))
+        bmt = field(t) if callable(field) else field
+        rows.append((t, bmt, vdd if high else 0.0, vdd))
     return write(path, ["time", "v(bmt)", "v(out)", "v(vdd)"], rows)
 
 
@@ -461,3 +551,52 @@ def test_powerup_needs_a_ramp_and_time(tmp_path):
     assert run("powerup", path)[0] != 0
     assert run("powerup", powerup_table(tmp_path / "p.dat", 1e-6, [], end_s=20e-6))[0] != 0
     assert run("powerup", powerup_table(tmp_path / "l.dat", 1e-6, [], final=1.5))[0] != 0
+
+
+def test_powerup_at_zero_field(tmp_path):
+    code, fig = run("powerup", powerup_table(tmp_path / "p.dat", 1e-6, [], field=0.0))
+    assert code == 0 and fig["high_us"] == 0 and fig["valid_high_us"] == 0
+    # a false high that the hysteresis holds to the end of the run: 20 to 60 us, and from 30 us
+    # past 1.62 V (0.9 us) on
+    path = powerup_table(tmp_path / "h.dat", 1e-6, [(20e-6, 1.0)], field=0.0)
+    code, fig = run("powerup", path)
+    assert code == 0
+    assert fig["high_us"] == pytest.approx(40.0, abs=0.15)
+    assert fig["valid_high_us"] == pytest.approx(29.1, abs=0.15)
+
+
+def test_powerup_slow_ramp_at_zero_field(tmp_path):
+    # the deck's run of a 100 us ramp, high from 90 us on: 1.615 V is reached at 89.8 us
+    path = powerup_table(tmp_path / "p.dat", 100e-6, [(90e-6, 1.0)], end_s=135e-6, field=0.0)
+    code, fig = run("powerup", path)
+    assert code == 0
+    assert fig["high_us"] == pytest.approx(45.0, abs=0.15)
+    assert fig["valid_high_us"] == pytest.approx(15.2, abs=0.05)
+
+
+@pytest.mark.parametrize("field", [4.5, -2.0, 0.5, -4.4, 0.02])
+def test_powerup_other_field_fails(tmp_path, field):
+    code, fig = run("powerup", powerup_table(tmp_path / "p.dat", 1e-6, [], field=field))
+    assert code != 0 and not fig
+
+
+def test_powerup_field_must_be_constant(tmp_path):
+    for name, field in (("a", lambda t: 0.0 if t < 30e-6 else -4.5),
+                        ("b", lambda t: -4.5 if t < 30e-6 else 0.0)):
+        code, fig = run("powerup", powerup_table(tmp_path / f"{name}.dat", 1e-6, [], field=field))
+        assert code != 0 and not fig
+
+
+def test_powerup_garbled_fails(tmp_path):
+    good = open(powerup_table(tmp_path / "g.dat", 1e-6, [], field=0.0)).read().splitlines()
+    for name, line, column, text in (("n", 30, 2, "nan"), ("x", 40, 1, "0.0x"), ("e", 50, 3, "")):
+        fields = good[line].split()
+        fields[column] = text
+        lines = good[:line] + [" ".join(fields)] + good[line + 1:]
+        path = tmp_path / f"{name}.dat"
+        path.write_text("\n".join(lines) + "\n")
+        code, fig = run("powerup", str(path))
+        assert code != 0 and not fig
+    no_field = tmp_path / "f.dat"
+    no_field.write_text("\n".join(line.replace("v(bmt)", "v(b)") for line in good) + "\n")
+    assert run("powerup", str(no_field))[0] != 0

@@ -39,6 +39,19 @@ def test_a_skipped_test_fails(tmp_path):
         run_logic.read_failures(path)
 
 
+def test_a_skip_allowed_by_name_is_not_counted(tmp_path):
+    text = (CASES / "logic_results_two_failures.xml").read_text()
+    path = tmp_path / "results.xml"
+    path.write_text(text.replace("<failure ", "<skipped ", 1))
+    names = run_logic.ElementTree.parse(path).getroot().iter("testcase")
+    skipped = [c.get("name") for c in names if c.find("skipped") is not None]
+    assert run_logic.read_failures(path, expected=4, skipped=skipped) == 1
+    with pytest.raises(run_logic.ResultsError):
+        run_logic.read_failures(path, expected=5, skipped=skipped)
+    with pytest.raises(run_logic.ResultsError):
+        run_logic.read_failures(path, skipped=["no_such_test"])
+
+
 @pytest.mark.parametrize("name", ["logic_results_truncated.xml", "logic_results_no_cases.xml",
                                   "no_such_results.xml", "garbled.dat"])
 def test_missing_or_garbled_results_fail(name):
@@ -50,12 +63,12 @@ def test_declared_tests_of_the_bench(tmp_path):
     path = tmp_path / "bench.py"
     path.write_text("@cocotb.test()\nasync def a(dut):\n    pass\n\n\n# @cocotb.test()\n"
                     "@cocotb.test(timeout_time=1)\nasync def b(dut):\n    pass\n")
-    assert run_logic.declared_tests(path) == 2
-    assert run_logic.declared_tests(ROOT / "rtl" / "tb" / "test_seq.py") >= 5
+    assert run_logic.declared_names(path) == ["a", "b"]
+    assert len(run_logic.declared_names(ROOT / "rtl" / "tb" / "test_seq.py")) >= 5
 
 
 def test_runner_without_results_prints_no_figure(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(run_logic, "run", lambda work: work / "results.xml")
+    monkeypatch.setattr(run_logic, "run", lambda work, gates=False: (work / "results.xml", 20))
     assert run_logic.main(["run_logic.py", str(tmp_path)]) == 2
     assert "failures" not in capsys.readouterr().out
 

@@ -146,10 +146,12 @@ def test_runs_match_corners_and_temperatures():
 def test_test_trip_without_and_with_the_pins():
     point = plots.testmode_point(OLD_TESTMODE, "old")
     assert point["trip_mt"] == pytest.approx(1.95) and not point["pins"]
-    new = dict(OLD_TESTMODE, trip_pins=20, pins_ok=1)
+    new = dict(OLD_TESTMODE, ramp_code=20, done=1)
     assert plots.testmode_point(new, "new")["pins"]
     with pytest.raises(plots.PlotError, match="sequencer"):
-        plots.testmode_point(dict(OLD_TESTMODE, trip_pins=19, pins_ok=0), "pins")
+        plots.testmode_point(dict(OLD_TESTMODE, ramp_code=19, done=1), "pins")
+    with pytest.raises(plots.PlotError, match="sequencer"):
+        plots.testmode_point(dict(OLD_TESTMODE, ramp_code=20, done=0), "no done")
 
 
 @pytest.mark.parametrize("change", [{"trip_err_mt": chain.NO_TRIP_MT}, {"trip_code": -1},
@@ -193,7 +195,7 @@ def test_plots_of_a_run(tmp_path):
 
 
 def test_plots_of_a_run_with_the_sequencer_pins(tmp_path):
-    testmode = dict(OLD_TESTMODE, trip_pins=20, pins_ok=1)
+    testmode = dict(OLD_TESTMODE, ramp_code=20, done=1)
     folder = write_run(tmp_path / "run", testmode=testmode, samples=0)
     assert run_script(folder, tmp_path / "plots").returncode == 0
 

@@ -6,7 +6,7 @@ folder; this script reads it and prints the bench's figures as "name = value" li
 
     python3 bench/post/chain.py trip     [FILE]   -> bop_mt brp_mt bsum_mt hyst_mt
     python3 bench/post/chain.py steps    [FILE]   -> step_errors latency_us
-    python3 bench/post/chain.py testmode [FILE]   -> trip_err_mt bop_mag_mt trip_code ...
+    python3 bench/post/chain.py testmode [FILE]   -> trip_err_mt bop_mag_mt trip_code entry_us ...
     python3 bench/post/chain.py resolve  [FILE]   -> wrong_decisions judged_decisions kick_mv
     python3 bench/post/chain.py powerup  [FILE]   -> high_us valid_high_us
 
@@ -26,6 +26,10 @@ STEP_WINDOW_S = 20e-6  # a switch later than this after a +-4.5 mT step is an er
 BRACKET_MT = 0.1  # an edge within this much of a ramp's first field (two periods of the trip
                   # bench's 0.05 mT/period ramps) is not bracketed by the ramp
 LSB_MT = 0.1  # test DAC, mT-equivalent per code (design value)
+SIGN_PIN = "v(xdut.sign)"  # the sequencer's outputs inside the IP top
+DAC_PINS = "v(xdut.d%d)"
+TRIP_PINS = "v(trip%d)"
+DONE_READ_S = 1e-6  # the trip pins are read this long after done rises
 RAMP_SPAN_MT = (1.05, 2.95)  # the ramps of trip and testmode lie inside this, in magnitude
 SUPPLY_MIN_V = 1.62  # the specification's lowest supply
 POWER_ON_S = 30e-6  # out is valid this long after the supply first reaches SUPPLY_MIN_V
@@ -67,8 +71,12 @@ def read_table(path, needed):
     if len(cols[head[0]]) < 10:
         raise MeasureError(f"{path} holds {len(cols[head[0]])} rows, too few to measure")
     t = cols[head[0]]
-    if any(b <= a for a, b in zip(t, t[1:])):
-        raise MeasureError(f"{path}: time does not increase")
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise MeasureError(f"{path}: time goes back")
+    # With XSPICE instances ngspice can write two rows at one time point; keep the later.
+    keep = [i for i in range(len(t)) if i + 1 == len(t) or t[i + 1] > t[i]]
+    if len(keep) < len(t):
+        cols = {name: [values[i] for i in keep] for name, values in cols.items()}
     return cols
 
 
@@ -206,44 +214,57 @@ def measure_steps(cols):
     return {"step_errors": errors, "latency_us": latency * 1e6}
 
 
-def code_at(cols, when):
-    """The DAC code on the pins d5..d0 at the last table row at or before when."""
+def code_at(cols, when, pins):
+    """The code on six pins (name % bit, bit 5 first) at the last table row at or before when."""
     t, vdd = cols["time"], cols["v(vdd)"]
     i = max(j for j in range(len(t)) if t[j] <= when)
     code = 0
     for bit in range(5, -1, -1):
-        code = 2 * code + (1 if cols[f"v(d{bit})"][i] > vdd[i] / 2 else 0)
+        code = 2 * code + (1 if cols[pins % bit][i] > vdd[i] / 2 else 0)
     return code
 
 
+def runs(flags):
+    """Index spans (first, last) of the runs of true flags."""
+    spans, start = [], None
+    for i, f in enumerate(flags):
+        if f and start is None:
+            start = i
+        if not f and start is not None:
+            spans.append((start, i - 1))
+            start = None
+    if start is not None:
+        spans.append((start, len(flags) - 1))
+    return spans
+
+
 def measure_testmode(cols):
-    """Magnetic B_OP against the test-mode trip (see the bench deck for its sequence)."""
+    """Magnetic B_OP against the sequencer's test-mode trip (see the bench deck for its
+    sequence). The trip is the code on the sequencer's trip pins once done is high; it must equal
+    the code on the DAC pins at out's rise, lie above the ramp's first code and the ramp must
+    cross a carry (a multiple of 16) on the way, else the row fails. entry_us is test_en's
+    first rise after the supply reaches SUPPLY_MIN_V, and release_us the first release after
+    test_en's rise."""
     t, bmt, out, vdd = cols["time"], cols["v(bmt)"], cols["v(out)"], cols["v(vdd)"]
-    ten, sign = cols["v(test_en)"], cols["v(sign)"]
     half = [v / 2 for v in vdd]
-    on = [a > h for a, h in zip(ten, half)]
-    neg = [a > h for a, h in zip(sign, half)]
-    # intervals of release (test_en and sign high) and of the DAC ramp (test_en, sign low)
-    def runs(flags):
-        spans, start = [], None
-        for i, f in enumerate(flags):
-            if f and start is None:
-                start = i
-            if not f and start is not None:
-                spans.append((start, i - 1))
-                start = None
-        if start is not None:
-            spans.append((start, len(flags) - 1))
-        return spans
+    on = [a > h for a, h in zip(cols["v(test_en)"], half)]
+    neg = [a > h for a, h in zip(cols[SIGN_PIN], half)]
+    done = [a > h for a, h in zip(cols["v(done)"], half)]
     releases = runs([a and b for a, b in zip(on, neg)])
-    ramps = runs([a and not b for a, b in zip(on, neg)])
+    ramps = [r for r in runs([a and not b for a, b in zip(on, neg)])
+             if releases and r[0] > releases[0][1]]
     if not releases or not ramps:
-        raise MeasureError("not the testmode bench: it needs a release and a DAC ramp")
+        raise MeasureError("not the testmode bench: it needs a release and a DAC ramp after it")
+    entered = next(i for i, f in enumerate(on) if f)
+    reached = next((t[i] for i, v in enumerate(vdd) if v >= SUPPLY_MIN_V - 0.005), None)
+    if reached is None or reached > t[entered]:
+        raise MeasureError(f"test_en rises before the supply reaches {SUPPLY_MIN_V} V")
     high = lambda i: out[i] > half[i]
-    start_high = 1 if high(max(releases[0][0] - 1, 0)) else 0
+    start_high = 1 if high(entered) and high(max(releases[0][0] - 1, 0)) else 0
     release_ok = 1 if all(not high(stop) for _, stop in releases) else 0
     lo, hi = RAMP_SPAN_MT
     edges = out_edges(cols)
+
     # the magnetic ramp: test mode off, field inside the ramp's span
     ramp0 = window_start(bmt, lo, hi, keep=[not f for f in on])
     bop = None
@@ -253,19 +274,29 @@ def measure_testmode(cols):
             if value_at(t, bmt, when) - ramp0 > BRACKET_MT:  # else it switched at the start
                 bop = value_at(t, bmt, when)
             break
+
+    # the code ramp on the DAC pins, and the sequencer's report
     r0, r1 = ramps[-1]
-    first_code = code_at(cols, t[r0] + 0.01 * (t[r1] - t[r0]))  # past the first code's edge
+    first_code = code_at(cols, t[r0] + 0.01 * (t[r1] - t[r0]), DAC_PINS)  # past its edge
+    ramp_code = next((code_at(cols, when, DAC_PINS) for when, sense in edges
+                      if sense > 0 and t[r0] <= when <= t[r1]), None)
+    finish = next((i for i in range(r0, len(t)) if done[i] and on[i]), None)
     trip_code = None
-    for when, sense in edges:
-        if sense > 0 and t[r0] <= when <= t[r1]:
-            code = code_at(cols, when)
-            if code > first_code:  # else the first code tripped: the trip lies below the ramp
-                trip_code = code
-            break
+    if finish is not None:
+        read = next((i for i in range(finish, len(t)) if t[i] >= t[finish] + DONE_READ_S), None)
+        if read is not None and on[read]:
+            trip_code = code_at(cols, t[read], TRIP_PINS)
     figures = {"start_high": start_high, "release_ok": release_ok,
                "bop_mag_mt": bop if bop is not None else NO_TRIP_MT,
-               "trip_code": trip_code if trip_code is not None else -1}
-    if bop is None or trip_code is None or not start_high or not release_ok:
+               "entry_us": (t[entered] - reached) * 1e6,
+               "release_us": (t[releases[0][0]] - t[entered]) * 1e6,
+               "done": 0 if trip_code is None else 1,
+               "trip_code": trip_code if trip_code is not None else -1,
+               "ramp_code": ramp_code if ramp_code is not None else -1}
+    valid = (bop is not None and trip_code is not None and start_high and release_ok
+             and trip_code == ramp_code and trip_code > first_code
+             and trip_code // 16 > first_code // 16)
+    if not valid:
         figures["trip_err_mt"] = NO_TRIP_MT
     else:
         figures["trip_mt"] = (trip_code - 0.5) * LSB_MT
@@ -322,12 +353,13 @@ def time_high(t, out, vdd, start):
 
 
 def measure_powerup(cols):
-    """Power-up at -4.5 mT, where out must stay low. high_us: time out is high once the supply
-    is half up; valid_high_us: time out is high from POWER_ON_S after the supply first reaches
-    SUPPLY_MIN_V."""
+    """Power-up at a constant -4.5 or 0 mT, where out must stay low. high_us: time out is high
+    once the supply is half up; valid_high_us: time out is high from POWER_ON_S after the
+    supply first reaches SUPPLY_MIN_V."""
     t, bmt, out, vdd = cols["time"], cols["v(bmt)"], cols["v(out)"], cols["v(vdd)"]
-    if any(abs(b + 4.5) > 0.01 for b in bmt):
-        raise MeasureError("the field is not -4.5 mT throughout: not the powerup bench")
+    if not any(all(abs(b - level) <= 0.01 for b in bmt) for level in (-4.5, 0.0)):
+        raise MeasureError(f"the field is not -4.5 or 0 mT throughout (from {min(bmt):g} to "
+                           f"{max(bmt):g} mT): not the powerup bench")
     if vdd[0] > 0.1 * vdd[-1]:
         raise MeasureError(f"the supply starts at {vdd[0]:g} V: not a power-up")
     half = t[half_up(t, vdd)]
@@ -341,8 +373,9 @@ def measure_powerup(cols):
 BENCHES = {
     "trip": (measure_trip, ["time", "v(bmt)", "v(out)", "v(vdd)"]),
     "steps": (measure_steps, ["time", "v(bmt)", "v(out)", "v(vdd)"]),
-    "testmode": (measure_testmode, ["time", "v(bmt)", "v(out)", "v(vdd)", "v(test_en)",
-                                    "v(sign)"] + [f"v(d{b})" for b in range(6)]),
+    "testmode": (measure_testmode, ["time", "v(bmt)", "v(out)", "v(vdd)", "v(test_en)", "v(done)",
+                                    SIGN_PIN] + [DAC_PINS % b for b in range(6)]
+                 + [TRIP_PINS % b for b in range(6)]),
     "resolve": (measure_resolve, ["time", "v(clk)", "v(da)", "v(db)", "v(q)", "v(vdd)"]),
     "powerup": (measure_powerup, ["time", "v(bmt)", "v(out)", "v(vdd)"]),
 }

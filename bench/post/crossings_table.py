@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Results table of `make crossings`: every figure of signoff/crossings.toml at every crossing.
+"""Results table of `make crossings`: every figure of signoff/crossings.toml at every crossing
+where its row stands (the row's corners, else every corner of the configuration).
 
     python3 bench/post/crossings_table.py RUN_FOLDER/report.json signoff/crossings.toml > results.md
 
 The figures come from spec/values.csv beside the report, the limits from the configuration and
-the verdict from the report. A missing or garbled input ends with exit 2 and no table.
+the verdict from the report. A crossing of a row with no value gets a line that says so. A
+missing or garbled input ends with exit 2 and no table.
 """
 import csv
 import json
@@ -21,7 +23,8 @@ class TableError(Exception):
 
 
 def read_rows(config_path):
-    """[[spec]] rows of the configuration, in its order, as dicts with min, max and stretch."""
+    """[[spec]] rows of the configuration, in its order, as dicts with min, max, stretch and
+    the crossings at which the row stands."""
     path = Path(config_path)
     if not path.is_file():
         raise TableError(f"no configuration at {path}")
@@ -29,12 +32,18 @@ def read_rows(config_path):
         config = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise TableError(f"{path}: {error}") from None
+    crossings = [corner.get("name") for corner in config.get("corner", [])]
+    if not crossings or not all(crossings):
+        raise TableError(f"{path}: no [[corner]], or a corner without a name")
     rows = []
     for entry in config.get("spec", []):
         if "name" not in entry or "." not in entry.get("figure", ""):
             raise TableError(f"{path}: a [[spec]] row without a name or a BENCH.NAME figure")
         if "min" not in entry and "max" not in entry:
             raise TableError(f"{path}: row {entry['name']} has no limit")
+        stands = entry.get("corners", crossings)
+        if not stands or any(name not in crossings for name in stands):
+            raise TableError(f"{path}: row {entry['name']} names a corner that is not a [[corner]]")
         rows.append({
             "name": entry["name"],
             "figure": entry["figure"],
@@ -42,6 +51,7 @@ def read_rows(config_path):
             "max": entry.get("max"),
             "unit": entry.get("unit", ""),
             "stretch": bool(entry.get("stretch", False)),
+            "crossings": list(stands),
         })
     if not rows:
         raise TableError(f"{path} holds no [[spec]] row")
@@ -116,15 +126,17 @@ def table(report_path, config_path):
         bench, figure = row["figure"].split(".", 1)
         name = row["name"] + " (budget)" * row["stretch"]
         found = values.get(row["name"], [])
-        if not found:
-            text = status.get(row["name"], ("", "no value in the run"))[1]
-            lines.append(f"| {bench} | | | {name} | {figure} | | {limit_text(row)} | {row['unit']} | "
-                         f"no value: {text.replace('|', '/')} |")
-            continue
         for crossing, conditions, value in found:
+            if crossing not in row["crossings"]:
+                raise TableError(f"row {row['name']} has a value at {crossing}, where it does not stand")
             met = "yes" if within(row, value) else "no"
             lines.append(f"| {bench} | {crossing} | {conditions} | {name} | {figure} | {value:.5g} | "
                          f"{limit_text(row)} | {row['unit']} | {met} |")
+        text = status.get(row["name"], ("", "no value in the run"))[1].replace("|", "/")
+        for crossing in row["crossings"]:
+            if all(where != crossing for where, _, _ in found):
+                lines.append(f"| {bench} | {crossing} | | {name} | {figure} | | {limit_text(row)} | "
+                             f"{row['unit']} | no value: {text} |")
     return lines
 
 

@@ -240,20 +240,21 @@ def trip_points(path):
 # testmode bench
 
 def testmode_point(figures, where):
-    """Magnetic and test-mode trip of one testmode run. Runs before the sequencer drove the DAC
-    print no trip_pins or pins_ok, and are read without them."""
+    """Magnetic and test-mode trip of one testmode run. Runs with the sequencer in the chain print
+    ramp_code (the DAC pins' code at out's rise) and done beside trip_code (the sequencer's pins);
+    runs before it print neither and are read without them."""
     need(figures, ("bop_mag_mt", "trip_code", "trip_err_mt"), where)
     bop, code, error = figures["bop_mag_mt"], figures["trip_code"], figures["trip_err_mt"]
     tripped = error != chain.NO_TRIP_MT and bop != chain.NO_TRIP_MT
     if not tripped or code != int(code) or not 0 <= code <= 63:
         raise PlotError(f"{where}: no test-mode trip (bop_mag_mt {bop:g}, trip_code {code:g}, "
                         f"trip_err_mt {error:g})")
-    pins = "trip_pins" in figures or "pins_ok" in figures
+    pins = "ramp_code" in figures or "done" in figures
     if pins:
-        need(figures, ("trip_pins", "pins_ok"), where)
-        if figures["pins_ok"] != 1 or figures["trip_pins"] != code:
-            raise PlotError(f"{where}: the sequencer reports {figures['trip_pins']:g}, the DAC "
-                            f"tripped at code {code:g}")
+        need(figures, ("ramp_code", "done"), where)
+        if figures["done"] != 1 or figures["ramp_code"] != code:
+            raise PlotError(f"{where}: the sequencer reports {code:g}, the DAC tripped at code "
+                            f"{figures['ramp_code']:g}")
     trip = (code - 0.5) * chain.LSB_MT
     if "trip_mt" in figures and abs(figures["trip_mt"] - trip) > AGREE_MT:
         raise PlotError(f"{where}: trip_mt {figures['trip_mt']:g} is not (trip_code - 0.5) x "

@@ -17,15 +17,15 @@ _spec.loader.exec_module(switch)
 
 PERIOD_US = 10
 LSB_MT = 0.1
-ENTRY_WAIT = 12
+ENTRY_WAIT = 56
 RELEASE = 2
 RELEASE_MAX = 16
 STEP = 4
 TOP_CODE = 63
 RESET_VALUES = (0, 0, 0, 0)  # sign dac trip_code done
 NOISY_RUNS = 100
-DROP_EDGES = 36
-POWER_UP_PERIODS = 120
+DROP_EDGES = 80
+POWER_UP_PERIODS = 164
 FLOPS = ("state", "count", "enable_sync", "out_q", "out_last", "decided",
          "sign", "dac", "trip_code", "done")
 
@@ -423,7 +423,7 @@ async def trip_on_fourth_decision(dut):
     await single_run(dut, 1.97, 10, 19, decision=STEP, extra={(19, 0, STEP): 0.15})
 
 
-@cocotb.test(timeout_time=200, timeout_unit="ms")
+@cocotb.test(timeout_time=400, timeout_unit="ms")
 async def noisy_runs(dut):
     """100 runs from code 12, B_OP 2.0 mT and 0.2 mT rms on every decision (seed 1)."""
     plant = await begin(dut, 2.0, 12, noise_mt=0.2, seed=1)
@@ -452,9 +452,9 @@ async def noisy_runs(dut):
     assert not errors, f"{len(errors)} errors: " + "; ".join(errors[:5])
 
 
-@cocotb.test(timeout_time=100, timeout_unit="ms")
+@cocotb.test(timeout_time=300, timeout_unit="ms")
 async def drop_sweep_without_reset(dut):
-    """rst_n held high, test_en high over 1 to 36 rising edges, from the entry wait to past done."""
+    """rst_n held high, test_en high over 1 to 80 rising edges, from the entry wait to past done."""
     plant = await begin(dut, 1.97, 17)
     await Timer(1, unit="us")
     dut.rst_n.value = 1

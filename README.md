@@ -18,7 +18,8 @@ corners and at the crossings. A Python model (`model/`) takes its parameters fro
 simulations at each corner and mismatch sample and holds the sum of the switch points under
 mismatch; bench agree compares its operate point with the chain's. The test-mode sequencer
 (`rtl/seq.sv`) has a cocotb bench around the model, an Icarus reset test and the kit's stock
-OpenROAD flow (`flow/`). The reference manual is `doc/datasheet.md`. All that is not built or
+OpenROAD flow (`flow/`), and its routed gate netlist runs in the chain's testmode bench in Icarus
+under ngspice's d_cosim, where it finds the trip from 25 us after power-up. The reference manual is `doc/datasheet.md`. All that is not built or
 not met stands in `signoff/pending`, which CI prints.
 
 ## Block diagram
@@ -64,35 +65,34 @@ as the clamp closes (doc/design-notes.md, entry 19). Two blocks are added: pream
 
 ## Results
 
-Figures of run CI-9: `bash .ci/run` with an empty HOME on the working copy of commit 0c01156,
-not on a fresh clone (a slip in the launch command ran it in the working copy, whose build/
-folder held outputs of earlier runs; the core is drawn and extracted again by the run), on this
-8-core machine, 2026-12-23, with the machine otherwise idle: 1738 s wall, 214 CPU-minutes
-(user and system), over the 150 CPU-minute budget (signoff/pending, ci_time), SIGNOFF PASS for
-the core and for the chain, exit 0. Every chain row, sample and verdict that runs CI-6 and CI-7
-(commits 195e35f and 258b952) also made reads the same; the model, agree, logic, reset and flow
-rows are new in CI-9. Run CI-8 (commit cb286da) was the same but for the DAC bench, whose
-mismatch sample 31 failed there (doc/design-notes.md, entry 46). The source of a chain figure is the
-transistor netlist with the core extracted by Magic (capacitance only) and every other block
-from its schematic; "extracted" marks the core alone. Columns are the locked corners.
+Figures of run CI-10: `bash .ci/run` with an empty HOME on a clean clone of commit 5d54885, on
+this 8-core machine, 2026-12-24, with the machine otherwise idle: 1084 s wall, 126 CPU-minutes
+(user and system), SIGNOFF PASS for the core and SIGNOFF OPEN for the chain, exit 0. Run CI-11,
+the same on commit 0b5c326 (the post script's reading of repeated time points), printed every
+figure of CI-10 again, in 1249 s wall and 142 CPU-minutes: the same processes each took about
+13 % more CPU, with nothing else of this project running. The one open item is own row powerup_zero_reversed
+(signoff/pending). The source of a chain figure is the transistor netlist with the core extracted
+by Magic (capacitance only) and every other block from its schematic; testmode adds the
+sequencer's routed gate netlist in Icarus under d_cosim. "extracted" marks the core alone.
+Columns are the locked corners.
 
 | row | source | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| b_op (mT) | chain, core extracted | 1.2 .. 2.8 | 2.024 | 2.424 | 1.824 | met |
-| b_rp (mT) | chain, core extracted | -2.8 .. -1.2 | -2.024 | -2.424 | -1.824 | met |
-| b_sum (mT) | chain, core extracted | <= 0.3 | 0.000 | 0.000 | 0.000 | met |
+| b_op (mT, 0.05 mT grid) | chain, core extracted | 1.2 .. 2.8 | 2.024 | 2.424 | 1.824 | met |
+| b_rp (mT, 0.05 mT grid) | chain, core extracted | -2.8 .. -1.2 | -2.024 | -2.424 | -1.774 | met |
+| b_sum (mT, 0.05 mT grid) | chain, core extracted | <= 0.3 | 0.000 | 0.000 | 0.050 | met |
 | function_typical, function (errors) | chain, core extracted | 0 | 0 | 0 | 0 | met |
 | function_mismatch (errors, 40 samples) | chain, core extracted | 0 | | 0 in all 40 | | met |
-| test_trip (mT) | chain, core extracted | -0.5 .. 0.5 | -0.062 | -0.337 | +0.163 | met |
-| dac_dnl / dac_inl (LSB) | DAC with core as load | 0.5 / 1 | 0.00027 / 0.00018 | | | met |
+| test_trip (mT, 0.1 mT codes against the 0.05 mT grid) | chain, core extracted, sequencer's gates | -0.5 .. 0.5 | -0.074 | -0.374 | +0.176 | met |
+| dac_dnl / dac_inl (LSB) | DAC with core as load | 0.5 / 1 | 0.00027 / 0.00023 | | | met |
 | dac_dnl_mismatch / dac_inl_mismatch (LSB, 40 samples) | DAC with core as load | 0.5 / 1 | worst 0.176 / 0.091 | | | met |
 | supply_current (uA) | chain, core extracted | <= 410 | 323.9 | | | met |
 | startup (us; 1 us / 1 ms ramp) | bias_cgm with core as load | <= 20 | 2.05 / 0 | 2.80 / 0 | 1.62 / 0 | met |
 | core_bop (mT, signoff/core.toml) | extracted core alone | 1.2 .. 2.8 | 2.001 | 2.288 | 1.925 | met |
 | model_bsum_mismatch (mT, worst of 40 samples) | model | <= 2.0 | 0.542 | 0.633 | 0.527 | met |
-| model_agree (mT, model minus chain) | model against chain, core extracted | -0.15 .. 0.15 | -0.010 | -0.010 | -0.010 | met |
+| model_agree (mT, model minus chain, 0.02 mT grid) | model against chain, core extracted | -0.15 .. 0.15 | -0.010 | -0.010 | -0.010 | met |
 | logic_bench / logic_reset (failures / unknown outputs) | RTL, Icarus | 0 / 0 | 0 / 0 | | | met |
-| slack_slow / slack_fast (ns), route_violations | routed netlist, OpenSTA | >= 0, 0 | 0.690 / 0.206, 0 | | | met |
+| slack_slow / slack_fast (ns), route_violations | routed netlist, OpenSTA | >= 0, 0 | 0.703 / 0.211, 0 | | | met |
 | noise (stretch, mT rms, estimate) | model | <= 0.25 | 0.197 | 0.172 | 0.229 | stretch: met |
 | bop_temperature (stretch, mT; -40 / 27 / 120 C) | chain, core extracted | 1.7 .. 2.3 | 2.124 / 2.024 / 2.024 | | | stretch: met |
 
@@ -100,44 +100,90 @@ The project's own rows, same run:
 
 | own row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
+| test_entry (us, test_en after the supply reaches 1.62 V) | <= 30 | 24.35 | 24.25 | 24.44 |
+| test_release (us, release after test_en) | >= 580 | 589.75 | 589.75 | 589.75 |
+| tdac_entry (us) | <= 120 | 89.4 | 81.0 | 98.7 |
+| tdac_powerup (us after test_en, 10 us after a 1 us ramp) | <= 570 | 403.6 | 475.1 | 323.7 |
+| logic_gates_bench (failures, gate netlist in Icarus) | 0 | 0 | | |
 | latch_resolves (wrong decisions) | 0 | 0 | 0 | 0 |
 | latch_offset_mismatch (mV sigma, 40 samples) | <= 0.7 | | 0.591 | |
 | threshold_mismatch (mV sigma, 40 samples) | <= 0.1 | | 0.065 | |
 | clamp_mismatch (mV sigma, 40 samples) | <= 0.3 | | 0.001 | |
 | ina_linear (%) | <= 2 | 1.00 | 1.66 | 0.83 |
-| tdac_entry (us) | <= 120 | 89.4 | 81.0 | 98.7 |
-| steps_operate (us) / steps_operate_mismatch (us, 40 samples) | <= 20 | 4.76 | 14.77 / <= 14.77 | 4.76 |
+| steps_operate (us) / steps_operate_mismatch (us, 40 samples) | <= 20 | 14.76 | 14.77 / <= 14.77 | 14.76 |
 | startup_twin (uA) | 4 .. 16 | 8.05 | 5.60 | 11.25 |
 | powerup_phase, powerup_slow (us high) | 0 | 0 | 0 | 0 |
+| powerup_zero (us high at 0 mT, 1 us and 100 us ramps) | 0 | 0 | 0 | 0 |
+| powerup_zero_reversed (us high at 0 mT, offset reversed, 1 us / 100 us ramp) | 0 | 0 / 45.0 | 0 / 35.0 | 0 / 55.0 |
 | por_release (us after a 1 us ramp) | 2 .. 20 | 9.15 | 9.16 | 9.15 |
 | por_release_supply (V, 1 ms ramp) | >= 1 | 1.28 | 1.36 | 1.17 |
 | por_current (uA) | <= 0.5 | 0.006 | 0.005 | 0.007 |
 
-The trip ramps step 0.05 mT a period, so b_op and b_rp read up to 0.05 mT late and b_sum to
-0.05 mT. The four planted faults are caught in CI-9: with tests/faults/no_startup.patch
-(start-up devices removed) row startup fails, with tests/faults/layout_short_threshold.patch
-(both sides' switches wired to q in layout/core.py) LVS fails, with
-tests/faults/threshold_mirror_ratio.patch (bias_plate's threshold mirror drawn two units wide)
-the model's operate point leaves its window (own row model_bop), and with
-tests/faults/logic_step_three.patch (the code stepped every three periods) the cocotb bench
-fails. The drawn core (213 x 489 um) has zero
-DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic. Its
-amplifier reads 61.1 / 58.4 / 59.3 in gain and 234 / 193 / 289 kHz with the clamp closed (sim of
-bench ina on the extracted core, work tree after commit 66660b1); the block budgets it misses
-are listed in signoff/pending and their cost in doc/datasheet.md.
+The trip ramps step 0.05 mT a period, so b_op and b_rp read up to 0.05 mT late and b_sum carries
+up to 0.05 mT of the ramp's step; "0.000" means below that grid. At fast_hot B_RP reads one step
+above -1.824 mT (run CI-9) since the fixture's bypass option, so b_sum reads one step, and
+testmode's own magnetic ramp reads B_OP 1.774 mT there, one step below trip's. agree's
+ramp steps 0.02 mT a period. The test trip is a code of 0.1 mT read at its middle. steps now goes
+from -4.5 mT straight to +4.5 mT, which the first evaluation after the step cannot see (the clamp
+phase held -4.5 mT and the Hall voltage changes sign between the phases), so steps_operate reads
+the second decision, 14.76 us, at every corner.
 
-Crossings (`make crossings`, signoff/crossings.toml, on the work tree of commit 195e35f with
-the core extracted; 17.6 min wall, 37 CPU-minutes, SIGNOFF PASS): every chain and block row
-holds at ss 1.62 V 120 C with res/cap low, ff 1.62 V 120 C and ff 1.98 V -40 C with res/cap
-high, and steps with the plate at 0.73x, 1x and 1.27x: 0 step errors, latency at most
-14.76 us, powerup 0 us high, latch_resolves 0, startup at most 2.46 us, ina_linear at most
-1.78 %, por released 9.15 us after a 1 us ramp and at 1.12-1.35 V on a 1 ms ramp. The amplifier
-misses its gain, bandwidth, noise and current budgets there (signoff/pending). In an earlier
-run of the crossings with the core's schematic (work tree before commit 195e35f), slow_hot with
-a 100 us supply ramp and the plate offset reversed decided high for two periods (90-110 us)
-while the supply was still rising, because the amplifier's output common mode was still moving
-once the power-on reset had released; it cleared 10 us after vdd reached 1.62 V, inside the
-30 us that powerup_slow allows.
+powerup_zero_reversed is open: with the plate offset reversed and the supply and IREF ramped
+over 100 us, out is set high at 0 mT and held, because decisions taken while IREF still ramps
+read the growing plate offset as a field (doc/design-notes.md, entry 52). The 1 us ramp is clean.
+
+The four planted faults are caught: with tests/faults/no_startup.patch (start-up devices
+removed) row startup fails, with tests/faults/layout_short_threshold.patch (both sides' switches
+wired to q in layout/core.py) LVS fails, with tests/faults/threshold_mirror_ratio.patch
+(bias_plate's threshold mirror drawn two units wide) the model's operate point leaves its window
+(own row model_bop), and with tests/faults/logic_step_three.patch (the code stepped every three
+periods) the cocotb bench fails. The drawn core (213 x 489 um) has zero DRC errors in the kit's
+KLayout deck and in Magic's rules and matches its schematic. Its amplifier reads 61.1 / 58.4 /
+59.3 in gain and 234 / 193 / 289 kHz with the clamp closed (sim of bench ina on the extracted
+core, work tree after commit 66660b1); the block budgets it misses are listed in signoff/pending
+and their cost in doc/datasheet.md.
+
+CPU time per bench, user and system (read every second from /proc for each ngspice, Icarus and
+tool process of the run; the rest is pytest, signoff and Python), against the budget of 150
+CPU-minutes for the whole run:
+
+| bench | runs | CI-10 CPU-minutes | CI-11 CPU-minutes |
+|---|---|---|---|
+| testmode | 3 | 39.1 | 45.0 |
+| steps | 43 | 23.4 | 25.5 |
+| trip | 6 | 17.8 | 21.5 |
+| dac | 41 | 13.0 | 10.5 |
+| powerup | 30 | 10.2 | 11.9 |
+| model | 3 corners x 41 samples | 4.7 | 5.4 |
+| agree | 3 | 3.5 | 5.2 |
+| resolve, idd, offset, entry, clamp, por, threshold, startup, ina | 113 | 5.8 | 7.2 |
+| flow, logic, logic_gates, reset | 4 | 1.2 | 1.7 |
+| core (DRC, LVS, extraction, core bench) and the planted faults' runs | | 1.0 | 0.5 |
+| processes above | | 119.6 | 135.1 |
+| whole run (`.ci/run`'s user + sys) | | 126.1 | 142.0 |
+
+testmode costs twice what its length suggests: any XSPICE event-driven instance (the d_cosim
+bridges) doubles ngspice's time points over the whole run (1500 against 690 a period, a scratch
+copy of the deck with and without one adc_bridge), and no option tried brought them back
+(doc/design-notes.md, entry 53).
+
+Crossings (`make crossings`, signoff/crossings.toml, on the work tree of commit 32c7b9b with the
+core extracted, about 21 minutes wall with three runs at a time, CPU not read): the benches
+steps, powerup, startup, ina, dac, resolve, latch, clkgen and por run at ss 1.62 V 120 C with
+res/cap low (slow_hot), ff 1.62 V 120 C (fast_hot_1v62) and ff 1.98 V -40 C with res/cap high
+(fast_cold), steps with the plate at 0.73x, 1x and 1.27x, and trip and testmode at slow_hot and
+fast_cold. Every binding and own row holds there: 0 step errors, latency at most 14.76 us,
+powerup 0 us high, startup at most 2.46 us, ina_linear at most 1.78 %, latch_resolves 0, por
+released 9.15 us after a 1 us ramp and at 1.12-1.35 V on a 1 ms ramp, B_OP / B_RP 1.874 /
+-1.874 mT at slow_hot and 2.274 / -2.274 mT at fast_cold (b_sum below the 0.05 mT grid), and
+test_trip +0.176 mT (code 21) at slow_hot and -0.324 mT (code 20) at fast_cold. The run ended
+SIGNOFF FAIL because the post script refused fast_cold's testmode table, where ngspice had
+written two rows at one time point (870.005 us); the post now keeps the later row, and
+-0.324 mT is that post run by hand on the run's table. The amplifier misses its gain,
+bandwidth, noise and current budgets there (signoff/pending). In an earlier run of the crossings
+with the core's schematic (work tree before commit 195e35f), slow_hot with a 100 us supply ramp
+and the plate offset reversed decided high for two periods (90-110 us) while the supply was
+still rising; the cause is that of powerup_zero_reversed above.
 
 Mismatch (`make mismatch`, the work tree of commit 195e35f): the whole chain's trip over 10
 samples at slow_cold gives B_OP 2.02-2.62 mT, B_RP -2.17 to -2.62 mT and b_sum 0.00-0.40 mT
@@ -152,19 +198,23 @@ signoff/pending and doc/design-notes.md; the review table is doc/design_review.r
 
 ## The two commands
 
-    make sim      # the main job: draws and extracts the core, then the whole chain at
-                  # typical; prints bop_mt brp_mt bsum_mt
-    bash .ci/run  # the tests: installs pytest, numpy, gdstk, matplotlib and cocotb, then
-                  # `make test`: pytest of
+    make sim      # the main job: installs the Python packages (make setup), draws and
+                  # extracts the core, then the whole chain at typical; prints bop_mt
+                  # brp_mt bsum_mt
+    bash .ci/run  # the tests: checks the tools, runs make setup (pytest, numpy, gdstk,
+                  # matplotlib and cocotb from requirements.txt), then `make test`: pytest of
                   # the measurement code, then `signoff run` of signoff/core.toml and
                   # signoff/shaft_trip.toml; prints its wall and user + system time
 
 `make layout` draws the core (build/gds/core.gds), `make extract` extracts and reduces it
-(build/extracted/), `make core-plot` redraws doc/plots/core.png, `make crossings` and
+(build/extracted/), `make cosim` compiles the sequencer's gate netlist for bench testmode
+(build/cosim/seq.vvp), `make core-plot` redraws doc/plots/core.png, `make crossings` and
 `make mismatch` run the tables above outside CI, `make sizing` writes the gm/ID tables
-(build/sizing/), `make flow` runs the sequencer through the OpenROAD flow (build/flow/),
-`make gates` writes its routed netlist as kit cells (spice/seq_gates.spice), and `make plots`
-draws the datasheet's plots from a finished signoff run (`RUN=` names its folder).
+(build/sizing/), `make flow` runs the sequencer through the OpenROAD flow (build/flow/), `make
+gates` writes its routed netlist as kit cells (spice/seq_gates.spice), as Verilog
+(rtl/seq_gates.v) and as the d_cosim view (rtl/seq_cosim.v, spice/seq_cosim.spice), which are
+committed and made again after any change of rtl/seq.sv, and `make plots` draws the datasheet's
+plots from a finished signoff run (`RUN=` names its folder).
 
 ## Tools
 
@@ -176,5 +226,6 @@ against `signoff/core.limits.toml` through `signoff/core.toml`. Its last line is
 off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`; CI fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-The sequencer's benches need Icarus Verilog (`iverilog`) and cocotb (from PyPI), and its flow
-needs OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD.
+The sequencer's benches and bench testmode need Icarus Verilog (`iverilog`, with the libraries
+ivlng.so and ivlng.vpi that ngspice's d_cosim loads) and cocotb (from PyPI), and its flow needs
+OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD.

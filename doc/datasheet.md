@@ -35,10 +35,11 @@ conditioner).
 ```
 
 One block a file in spice/. spice/hall_afe.spice joins the analog blocks, and spice/shaft_trip.spice
-is the IP top: hall_afe with the sequencer seq as the kit's standard cells (spice/seq_gates.spice,
-made from the routed netlist by `make gates`). The whole-chain benches simulate hall_afe and drive
-sign and d5..d0 themselves, because the sequencer's cells make the chain about eleven times slower
-(see What is not met).
+is the IP top: hall_afe with the sequencer seq. Its routed netlist has two views made by
+`make gates`: the kit's standard cells as transistors (spice/seq_gates.spice), the view for LVS,
+and the same netlist as Verilog run in Icarus under ngspice's d_cosim (spice/seq_cosim.spice), the
+view that bench testmode simulates. The other whole-chain benches simulate hall_afe with test mode
+off.
 
 ### Spinning current
 
@@ -170,46 +171,52 @@ from block runs at the same corner and sample.
 
 | row | condition | min | typ | max | unit | limit | source | bench | run |
 |---|---|---|---|---|---|---|---|---|---|
-| b_op | operate point, field ramp +1.45 to +2.75 mT at 0.05 mT a period, 2.5 mV plate offset, every corner | 1.824 | 2.024 | 2.424 | mT | 1.2 to 2.8 | schematic, core extracted | trip | CI-9 |
-| b_rp | release point, ramp -1.45 to -2.75 mT, as b_op | -2.424 | -2.024 | -1.824 | mT | -2.8 to -1.2 | schematic, core extracted | trip | CI-9 |
-| b_sum | \|B_OP + B_RP\|, 2.5 mV plate offset, every corner | 2e-06 | 2.9e-06 | 4.3e-06 | mT | at most 0.3 | schematic, core extracted | trip | CI-9 |
-| function_typical | step errors, +-4.5 mT steps and 0 mT holds, typical | - | 0 | - | errors | 0 | schematic, core extracted | steps | CI-9 |
-| function | step errors as function_typical, every corner | 0 | 0 | 0 | errors | 0 | schematic, core extracted | steps | CI-9 |
-| function_mismatch | step errors, 40 mismatch samples at slow_cold | - | - | 0 | errors | 0 | schematic, core extracted | steps | CI-9 |
-| test_trip | test-mode trip minus magnetic trip, every corner | -0.337 | -0.062 | 0.163 | mT | -0.5 to 0.5 | schematic, core extracted, DAC code from the bench | testmode | CI-9 |
-| dac_dnl | test DAC max \|DNL\|, 64 codes, typical | - | 0.00027 | - | LSB | at most 0.5 | schematic, core extracted | dac | CI-9 |
-| dac_inl | test DAC max \|INL\|, end-point line, typical | - | 0.00018 | - | LSB | at most 1 | schematic, core extracted | dac | CI-9 |
-| dac_dnl_mismatch | as dac_dnl, 40 mismatch samples at typical | - | - | 0.176 | LSB | at most 0.5 | schematic, core extracted | dac | CI-9 |
-| dac_inl_mismatch | as dac_inl, 40 mismatch samples at typical | - | - | 0.091 | LSB | at most 1 | schematic, core extracted | dac | CI-9 |
-| supply_current | mean over 100-200 us at 0 mT, test mode off, plate bias and IREF included, typical | - | 323.9 | - | uA | at most 410 | schematic, core extracted | idd | CI-9 |
-| startup | constant-gm cell within 2 % of its held-on twin after the ramp, 1 us and 1 ms ramps, every corner | 0 | 2.053 | 2.804 | us | at most 20 | schematic, core extracted | startup | CI-9 |
-| model_bsum_mismatch | \|B_OP + B_RP\|, 40 mismatch samples at every corner | - | - | 0.633 | mT | at most 2.0 | model | model | CI-9 |
-| model_agree | model minus chain operate point, every corner | -0.0095 | -0.0095 | -0.0095 | mT | -0.15 to 0.15 | model against schematic, core extracted | agree | CI-9 |
-| logic_bench | failed tests of the cocotb bench around the model | - | - | 0 | failures | 0 | RTL, Icarus | logic | CI-9 |
-| logic_reset | output bits unknown after reset | - | - | 0 | outputs | 0 | RTL, Icarus | reset | CI-9 |
-| slack_slow | worst setup or hold slack, ss -40 C 1.60 V Liberty, 5 % derate | 0.690 | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | CI-9 |
-| slack_fast | worst setup or hold slack, ff -40 C 1.95 V Liberty, 5 % derate | 0.206 | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | CI-9 |
-| route_violations | routing DRC, antenna and unrouted-net violations | - | - | 0 | violations | 0 | routed database | flow | CI-9 |
-| noise (stretch) | switch-point noise, estimate from .noise (see Noise), every corner | 0.172 | 0.197 | 0.229 | mT rms | at most 0.25 | model | model | CI-9 |
-| bop_temperature (stretch) | operate point at -40, 27 and 120 C, tt 1.8 V | 2.024 | 2.124 | 2.124 | mT | 1.7 to 2.3 | schematic, core extracted | trip | CI-9 |
-| core_bop | operate point of the core alone, plate-equivalent input, every corner | 1.925 | 2.001 | 2.288 | mT | 1.2 to 2.8 | extracted | core | CI-9 |
-| tdac_entry (own) | DAC injection within 1 % of its final value after test_en rises, code 32, every corner | 81.05 | 89.39 | 98.75 | us | at most 120 | schematic, core extracted | entry | CI-9 |
-| ina_linear (own) | amplifier incremental gain at +-2.5 mV input against its gain at 0, every corner | 0.825 | 0.999 | 1.665 | % | at most 2 | schematic, core extracted | ina | CI-9 |
-| latch_offset_mismatch (own) | comparator input offset at V(a) - V(b), clamp open, sigma of 40 samples at slow_cold | - | - | 0.591 | mV | at most 0.7 | schematic, core extracted | offset | CI-9 |
-| threshold_mismatch (own) | (V_th,high + V_th,low) / 2 at V(a) - V(b), clamp closed, sigma of 40 samples at slow_cold | - | - | 0.065 | mV | at most 0.1 | schematic, core extracted | threshold | CI-9 |
-| clamp_mismatch (own) | step of V(a) - V(b) as the clamp opens, sigma of 40 samples at slow_cold | - | - | 0.0012 | mV | at most 0.3 | schematic, core extracted | clamp | CI-9 |
-| latch_resolves (own) | wrong decisions with \|V(a) - V(b)\| of 0.5 mV or more, from either state, every corner | 0 | 0 | 0 | decisions | 0 | schematic, core extracted | resolve | CI-9 |
-| startup_twin (own) | bias current of the held-on twin, 1 us and 1 ms ramps, every corner | 5.598 | 8.055 | 11.25 | uA | 4 to 16 | schematic, core extracted | startup | CI-9 |
-| steps_operate (own) | latest switch after a +-4.5 mT step (1000 when one never comes), every corner | 4.757 | 4.759 | 14.77 | us | at most 20 | schematic, core extracted | steps | CI-9 |
-| steps_operate_mismatch (own) | as steps_operate, 40 mismatch samples at slow_cold | - | - | 14.77 | us | at most 20 | schematic, core extracted | steps | CI-9 |
-| por_release (own) | rstb release after the end of a 1 us ramp, every corner | 9.153 | 9.154 | 9.157 | us | 2 to 20 | schematic, core extracted | por | CI-9 |
-| por_release_slow_ramp (own) | rstb release against the end of a 1 ms ramp (negative: before it), every corner | -409.8 | -289.8 | -159.8 | us | -1000 to 0 | schematic, core extracted | por | CI-9 |
-| por_release_supply (own) | supply at the release of rstb, 1 us and 1 ms ramps, every corner | 1.169 | 1.278 | 1.980 | V | at least 1.0 | schematic, core extracted | por | CI-9 |
-| por_low (own) | 1 when rstb stays low from vdd = 0.5 V until the bias cell reaches half its current, both ramps, every corner | 1.000 | 1.000 | 1.000 | flag | 1 | schematic, core extracted | por | CI-9 |
-| por_held (own) | 1 when rstb stays high from its release to 110 us after the ramp, both ramps, every corner | 1.000 | 1.000 | 1.000 | flag | 1 | schematic, core extracted | por | CI-9 |
-| por_current (own) | por's supply current once released, both ramps, every corner | 0.0048 | 0.0056 | 0.0073 | uA | 0 to 0.5 | schematic, core extracted | por | CI-9 |
-| powerup_phase (own) | time out is high at -4.5 mT once the supply is half up, 1 us ramp, clk first rising at 2.5 and 4 us, plate offset +-2.5 mV, every corner | 0 | 0 | 0 | us | 0 | schematic, core extracted | powerup | CI-9 |
-| powerup_slow (own) | time out is high at -4.5 mT from 30 us after a 100 us ramp reaches 1.62 V, plate offset +-2.5 mV, every corner | 0 | 0 | 0 | us | 0 | schematic, core extracted | powerup | CI-9 |
+| b_op | operate point, field ramp +1.45 to +2.75 mT at 0.05 mT a period (read on that grid), 2.5 mV plate offset, every corner | 1.824 | 2.024 | 2.424 | mT | 1.2 to 2.8 | schematic, core extracted | trip | CI-10 |
+| b_rp | release point, ramp -1.45 to -2.75 mT, as b_op | -2.424 | -2.024 | -1.774 | mT | -2.8 to -1.2 | schematic, core extracted | trip | CI-10 |
+| b_sum | \|B_OP + B_RP\|, 2.5 mV plate offset, every corner | 2.8e-06 | 3.3e-06 | 0.050 | mT | at most 0.3 | schematic, core extracted | trip | CI-10 |
+| function_typical | step errors, +-4.5 mT steps and 0 mT holds, typical | - | 0 | - | errors | 0 | schematic, core extracted | steps | CI-10 |
+| function | step errors as function_typical, every corner | 0 | 0 | 0 | errors | 0 | schematic, core extracted | steps | CI-10 |
+| function_mismatch | step errors, 40 mismatch samples at slow_cold | - | - | 0 | errors | 0 | schematic, core extracted | steps | CI-10 |
+| test_trip | test-mode trip minus magnetic trip, test mode entered 25 us after power-up, every corner | -0.374 | -0.074 | 0.176 | mT | -0.5 to 0.5 | schematic, core extracted, sequencer's gate netlist in Icarus | testmode | CI-10 |
+| dac_dnl | test DAC max \|DNL\|, 64 codes, typical | - | 0.00027 | - | LSB | at most 0.5 | schematic, core extracted | dac | CI-10 |
+| dac_inl | test DAC max \|INL\|, end-point line, typical | - | 0.00023 | - | LSB | at most 1 | schematic, core extracted | dac | CI-10 |
+| dac_dnl_mismatch | as dac_dnl, 40 mismatch samples at typical | - | - | 0.176 | LSB | at most 0.5 | schematic, core extracted | dac | CI-10 |
+| dac_inl_mismatch | as dac_inl, 40 mismatch samples at typical | - | - | 0.091 | LSB | at most 1 | schematic, core extracted | dac | CI-10 |
+| supply_current | mean over 100-200 us at 0 mT, test mode off, plate bias and IREF included, typical | - | 323.9 | - | uA | at most 410 | schematic, core extracted | idd | CI-10 |
+| startup | constant-gm cell within 2 % of its held-on twin after the ramp, 1 us and 1 ms ramps, every corner | 0 | 2.053 | 2.804 | us | at most 20 | schematic, core extracted | startup | CI-10 |
+| model_bsum_mismatch | \|B_OP + B_RP\|, 40 mismatch samples at every corner | - | - | 0.633 | mT | at most 2.0 | model | model | CI-10 |
+| model_agree | model minus chain operate point, every corner | -0.0095 | -0.0095 | -0.0095 | mT | -0.15 to 0.15 | model against schematic, core extracted | agree | CI-10 |
+| logic_bench | failed tests of the cocotb bench around the model | - | - | 0 | failures | 0 | RTL, Icarus | logic | CI-10 |
+| logic_reset | output bits unknown after reset | - | - | 0 | outputs | 0 | RTL, Icarus | reset | CI-10 |
+| slack_slow | worst setup or hold slack, ss -40 C 1.60 V Liberty, 5 % derate | 0.703 | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | CI-10 |
+| slack_fast | worst setup or hold slack, ff -40 C 1.95 V Liberty, 5 % derate | 0.211 | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | CI-10 |
+| route_violations | routing DRC, antenna and unrouted-net violations | - | - | 0 | violations | 0 | routed database | flow | CI-10 |
+| noise (stretch) | switch-point noise, estimate from .noise (see Noise), every corner | 0.172 | 0.197 | 0.229 | mT rms | at most 0.25 | model | model | CI-10 |
+| bop_temperature (stretch) | operate point at -40, 27 and 120 C, tt 1.8 V | 2.024 | 2.124 | 2.124 | mT | 1.7 to 2.3 | schematic, core extracted | trip | CI-10 |
+| core_bop | operate point of the core alone, plate-equivalent input, every corner | 1.925 | 2.001 | 2.288 | mT | 1.2 to 2.8 | extracted | core | CI-10 |
+| tdac_entry (own) | DAC injection within 1 % of its final value after test_en rises, code 32, every corner | 81.05 | 89.39 | 98.75 | us | at most 120 | schematic, core extracted | entry | CI-10 |
+| ina_linear (own) | amplifier incremental gain at +-2.5 mV input against its gain at 0, every corner | 0.825 | 0.999 | 1.665 | % | at most 2 | schematic, core extracted | ina | CI-10 |
+| latch_offset_mismatch (own) | comparator input offset at V(a) - V(b), clamp open, sigma of 40 samples at slow_cold | - | - | 0.591 | mV | at most 0.7 | schematic, core extracted | offset | CI-10 |
+| threshold_mismatch (own) | (V_th,high + V_th,low) / 2 at V(a) - V(b), clamp closed, sigma of 40 samples at slow_cold | - | - | 0.065 | mV | at most 0.1 | schematic, core extracted | threshold | CI-10 |
+| clamp_mismatch (own) | step of V(a) - V(b) as the clamp opens, sigma of 40 samples at slow_cold | - | - | 0.0012 | mV | at most 0.3 | schematic, core extracted | clamp | CI-10 |
+| latch_resolves (own) | wrong decisions with \|V(a) - V(b)\| of 0.5 mV or more, from either state, every corner | 0 | 0 | 0 | decisions | 0 | schematic, core extracted | resolve | CI-10 |
+| startup_twin (own) | bias current of the held-on twin, 1 us and 1 ms ramps, every corner | 5.598 | 8.055 | 11.25 | uA | 4 to 16 | schematic, core extracted | startup | CI-10 |
+| steps_operate (own) | latest switch after a +-4.5 mT step (1000 when one never comes), every corner | 14.76 | 14.76 | 14.77 | us | at most 20 | schematic, core extracted | steps | CI-10 |
+| steps_operate_mismatch (own) | as steps_operate, 40 mismatch samples at slow_cold | - | - | 14.77 | us | at most 20 | schematic, core extracted | steps | CI-10 |
+| por_release (own) | rstb release after the end of a 1 us ramp, every corner | 9.153 | 9.154 | 9.157 | us | 2 to 20 | schematic, core extracted | por | CI-10 |
+| por_release_slow_ramp (own) | rstb release against the end of a 1 ms ramp (negative: before it), every corner | -409.8 | -289.8 | -159.8 | us | -1000 to 0 | schematic, core extracted | por | CI-10 |
+| por_release_supply (own) | supply at the release of rstb, 1 us and 1 ms ramps, every corner | 1.169 | 1.278 | 1.980 | V | at least 1.0 | schematic, core extracted | por | CI-10 |
+| por_low (own) | 1 when rstb stays low from vdd = 0.5 V until the bias cell reaches half its current, both ramps, every corner | 1.000 | 1.000 | 1.000 | flag | 1 | schematic, core extracted | por | CI-10 |
+| por_held (own) | 1 when rstb stays high from its release to 110 us after the ramp, both ramps, every corner | 1.000 | 1.000 | 1.000 | flag | 1 | schematic, core extracted | por | CI-10 |
+| por_current (own) | por's supply current once released, both ramps, every corner | 0.0048 | 0.0056 | 0.0073 | uA | 0 to 0.5 | schematic, core extracted | por | CI-10 |
+| powerup_phase (own) | time out is high at -4.5 mT once the supply is half up, 1 us ramp, clk first rising at 2.5 and 4 us, plate offset +-2.5 mV, every corner | 0 | 0 | 0 | us | 0 | schematic, core extracted | powerup | CI-10 |
+| powerup_slow (own) | time out is high at -4.5 mT from 30 us after a 100 us ramp reaches 1.62 V, plate offset +-2.5 mV, every corner | 0 | 0 | 0 | us | 0 | schematic, core extracted | powerup | CI-10 |
+| test_entry (own) | test_en's rise after the supply reaches 1.62 V in testmode, every corner | 24.25 | 24.35 | 24.44 | us | at most 30 | schematic, core extracted, sequencer's gate netlist in Icarus | testmode | CI-10 |
+| test_release (own) | the sequencer's release after test_en rises, every corner | 589.75 | 589.75 | 589.75 | us | at least 580 | schematic, core extracted, sequencer's gate netlist in Icarus | testmode | CI-10 |
+| tdac_powerup (own) | DAC injection within 1 % of its final value after test_en rises 10 us after a 1 us ramp, code 32, every corner | 323.7 | 403.6 | 475.1 | us | at most 570 | schematic, core extracted | entry | CI-10 |
+| logic_gates_bench (own) | failed tests of the cocotb bench around the routed gate netlist | - | 0 | - | failures | 0 | gate netlist, Icarus | logic_gates | CI-10 |
+| powerup_zero (own) | time out is high at 0 mT once the supply is half up, 1 us and 100 us ramps, every corner | 0 | 0 | 0 | us | 0 | schematic, core extracted | powerup | CI-10 |
+| powerup_zero_reversed (own, open) | as powerup_zero with the plate offset reversed | 0 | 44.99 | 54.99 | us | 0 | schematic, core extracted | powerup | CI-10 |
 
 The trip ramps step 0.05 mT a period, so b_op and b_rp read up to 0.05 mT late and b_sum carries up
 to 0.05 mT of the ramp's step. In signoff/core.toml the drawn core must also have zero DRC errors in
@@ -502,24 +509,27 @@ figures (review case D2). doc/plots/core.png (under Plots) shows the drawing.
 
 The whole-chain decks include bench/fixture.spice, which ramps vdd and IREF from 0 over tramp (1 us)
 so that no latch starts from an operating point, runs with the chain's tolerances (reltol 1e-4,
-vntol 1e-7, abstol 1e-12) and Gear integration, and places the bench plate with its offset arm doff
+vntol 1e-7, abstol 1e-12), Gear integration and bypass (idle devices keep their last
+evaluation), and places the bench plate with its offset arm doff
 (100.5 Ohm, +2.5 mV). CLK first rises at tfirst (5 us) and then every 10 us, and falls 5 us later,
 which strobes the decision of that period. A row's `at` overrides tramp, tfirst, doff and rplate.
-The fixture puts hall_afe under the deck's own test_en, sign and d5..d0 through 1 kOhm (trip,
-steps, testmode, idd, powerup and the model's agree). Field changes land 250 ns after a CLK
+bench/afe_pins.spice puts hall_afe under the deck's own test_en, sign and d5..d0 through 1 kOhm
+(trip, steps, idd, powerup and the model's agree). testmode puts the IP top shaft_trip there
+instead, with the sequencer's gate netlist in d_cosim (see Flow), test_en and start5..start0
+through 1 kOhm, and 1 pF on out, trip5..trip0 and done. Field changes land 250 ns after a CLK
 rise, just after the clamp opens, where the evaluation sees half of a step.
 
 | bench | stimulus | run |
 |---|---|---|
 | trip | -4.5 mT to 25.2 us, ramp +1.45 to +2.75 mT over 25.25-285.25 us, +4.5 mT to 315.2 us, ramp -1.45 to -2.75 mT over 315.25-575.25 us (0.05 mT a period) | 580 us |
-| steps | -4.5 mT to 15.2 us (the power-on reset holds out low), then 0, +4.5, 0, -4.5 and 0 mT for two periods each, changes at 15.25, 35.25, 55.25, 75.25 and 95.25 us | 115 us |
-| testmode | -4.5 mT to 35.2 us, magnetic ramp +1.45 to +2.75 mT over 35.25-555.25 us with test mode off (out ends high), then 0 mT and test_en high from 555.25 us: code 63 with sign 1 for two periods, then the code from 14 up, one code every 4 periods, as the sequencer steps it | 1175 us |
-| powerup | -4.5 mT throughout, from the supply ramp on | tramp + 35 us |
+| steps | -4.5 mT to 15.2 us (the power-on reset holds out low), then +4.5, 0, -4.5 and 0 mT for two periods each, changes at 15.25, 35.25, 55.25 and 75.25 us. The first evaluation after the step to +4.5 mT cannot see it, because its clamp phase held -4.5 mT | 95 us |
+| testmode | +4.5 mT from power-up (out set high by the first decision after the power-on reset), then 0 mT and test_en high from 25.25 us with start code 15: the sequencer's entry wait, release and code ramp. test_en falls at 1005.25 us, -4.5 mT to 1025.2 us, then the magnetic ramp +1.6 to +2.6 mT over 1025.25-1225.25 us with test mode off | 1230 us |
+| powerup | a constant field bfield (-4.5 mT, or 0 mT for powerup_zero and powerup_zero_reversed), from the supply ramp on | tramp + 35 us |
 | idd | 0 mT, test mode off, mean over 100-200 us (ten periods after ten from power-up) | 200 us |
 | ina | bias_cgm and core, source at 0.3 V common mode through 5 kOhm a side (noiseless), 10 uA into ith, 0.4 pF on a and b for the preamplifier. The clamp is closed (clamp phase), then opened for the floating ac run | op, dc, ac, noise |
 | core | bias_plate, bias_cgm, clkgen, core and preamp as in the chain, state low. A 2.5 kOhm source pair gives the 2.5 mV offset and 31 uV/mT whose sign follows ph0. The field steps 0.1 mT a period from 1.0 mT after three periods | 250 us |
-| dac | bias_plate, spin and the plate at 0 mT, tdac and inject, core with its clamp closed. Each of the 64 codes is solved at ph0 = 1 and ph0 = 0 | op |
-| entry | as dac, code 32 and ph0 high, test_en rises at 20 us | 420 us |
+| dac | bias_plate, spin and the plate at 0 mT, tdac and inject, core with its clamp closed. After one operating point, a transient holds each of the 64 codes for 20 us at ph0 = 1 and 20 us at ph0 = 0, from code 21 round to code 21 again, and reads each hold at its end. Then test_en = 0 at code 63 | op, 2.6 ms, op |
+| entry | as dac, code 32 and ph0 high. From the operating point test_en rises at 20 us (tdac_entry); from a 1 us ramp of supply and IREF it rises at 10 us (tdac_powerup) | 420 us, 900 us |
 | startup | bias_cgm and core (clamp closed) on a supply ramped over tramp (1 us, 1 ms), beside a twin on a constant supply started at its operating point by .ic | tramp + 100 us |
 | resolve | bias_plate, bias_cgm, core, preamp, latch, state and clkgen as in the chain. A 5 kOhm source pair gives the 2.5 mV offset and a Hall voltage that flips sign with CLK. Strobes at 10, 30, 50 us and so on set the state with -+300 uV, and those at 20, 40, 60 us test it at 20-120 uV of either sign | 322 us |
 | latch | preamp and latch, inputs 10 pF through 10 kOhm at 0.3 V, strobe every 10 us, V_d -1, +0.1, -0.1, then +-1 mV | 116 us |
@@ -531,6 +541,7 @@ rise, just after the clamp opens, where the evaluation sees half of a step.
 | model | block runs at the corner and sample (model/blocks.spice, model/dac.spice), then the equations (see Model) | op, ac, noise, short transients |
 | agree | the model's operate point, then the whole chain from -4.5 mT on a ramp from 0.4 mT below it to 0.4 mT above at 0.02 mT a period (model/agree.spice), stopped once out is high | up to 430 us |
 | logic | cocotb bench rtl/tb/test_seq.py around rtl/seq.sv in Icarus, model/switch.py as plant | 20 tests |
+| logic_gates | the same bench around the routed gate netlist rtl/seq_gates.v with the kit's functional cell models, but for power_up_enable_high, which sets the RTL's own registers | 19 tests |
 | reset | rtl/tb/reset_tb.sv around rtl/seq.sv in Icarus | 24 checks |
 | flow | flow/run.py, the stock OpenROAD flow and OpenSTA (see Flow) | |
 
@@ -544,10 +555,11 @@ slow_cold. The benches latch and clkgen have no row, and CI does not run them.
 | trip.bsum_mt, trip.hyst_mt | abs(B_OP + B_RP) and B_OP - B_RP |
 | steps.step_errors | out high at any time in the first level once the supply is half up, a missing, wrong-way or late (more than 20 us) switch after a +-4.5 mT step, a further edge in a level, any edge at 0 mT |
 | steps.latency_us | latest first switch after a +-4.5 mT step, 1000 when one never comes |
-| testmode.trip_err_mt | test trip, read at (trip_code - 0.5) x 0.1 mT, minus bop_mag_mt (99 when either is missing, out did not start high, a release failed or the trip pins disagree) |
-| testmode.trip_code | code on the DAC's inputs at out's first rise while the sequencer steps (-1 when the first code tripped) |
-| testmode.trip_pins, pins_ok | code on trip5..trip0 once done is high (-1 without done), and 1 when it equals trip_code |
-| testmode.start_high, release_ok | 1 when out was high before the first release and when every release left it low |
+| testmode.trip_err_mt | test trip, read at (trip_code - 0.5) x 0.1 mT, minus bop_mag_mt. 99 when either is missing, out was not high at entry and at the release, a release failed, done never rose, trip_code differs from ramp_code, trip_code is not above the ramp's first code, or the ramp crossed no multiple of 16 on the way |
+| testmode.trip_code, done | code on the sequencer's trip5..trip0 1 us after done rises (-1 without done), and 1 when done rose |
+| testmode.ramp_code | code on the DAC's inputs at out's first rise while the sequencer steps (-1 without a rise) |
+| testmode.start_high, release_ok | 1 when out was high at test entry and before the first release, and when every release left it low |
+| testmode.entry_us | test_en's first rise after the supply first reaches 1.62 V |
 | resolve.wrong_decisions | decisions against the sign of V(a) - V(b) 30 ns before CLK's fall, where abs(V(a) - V(b)) is 0.5 mV or more (at least four judged from either state, else no figure) |
 | resolve.judged_decisions, kick_mv | decisions judged, and the largest change of V(a) - V(b) within 20 ns of CLK's fall |
 | powerup.high_us | time out is high once the supply is half up |
@@ -558,7 +570,7 @@ slow_cold. The benches latch and clkgen have no row, and CI does not run them.
 | threshold.asym_mv | (V(a) - V(b) with state high + V(a) - V(b) with state low) / 2 |
 | clamp.step_mv | V(a) - V(b) 0.5 us after the clamp falls minus 5 ns before |
 | core.bop_mt | field at which V(a) - V(b), 20 ns before each strobe, crosses zero, interpolated between levels |
-| entry.settle_us, inject_uv | time after test_en rises until the injection stays within 1 % of its value at 420 us (1000 when it still moves 0.2 % over the last 20 us), and that value |
+| entry.settle_us, inject_uv | time after test_en rises until the injection stays within 1 % of its value at the end of the run (1000 when it still moves 0.2 % over the last 20 us), and that value |
 | por.release_us, vdd_release_v | rstb's rise through vdd/2 after the end of the ramp (negative: before it, 1000: never), and vdd then |
 | por.low_ok, held_ok | 1 when rstb stayed low from vdd = 0.5 V until the bias cell reached half its current, and 1 when it stayed high after its release |
 | por.idd_ua | por's mean current over the last 20 us |
@@ -584,7 +596,7 @@ slow_cold. The benches latch and clkgen have no row, and CI does not run them.
 | model.bop_mt, brp_mt, bsum_mt, hyst_mt | the model's switch points (see Model) |
 | model.noise_mt | switch-point noise estimate (see Noise) |
 | agree.bop_model_mt, bop_chain_mt, bop_err_mt | the model's and the chain's operate points, and model minus chain (1000 when out did not rise inside the ramp) |
-| logic.failures | failed cocotb tests (a build, run or results file that fails prints no figure) |
+| logic.failures, logic_gates.failures | failed cocotb tests (a build, run or results file that fails prints no figure) |
 | reset.unknown_outputs | x or z bits among the outputs at every check of the reset test |
 | flow.slack_slow_ns, slack_fast_ns | worst of setup and hold slack in each Liberty session |
 | flow.violations | routing DRC violations, antenna violations and unrouted nets, summed |
@@ -605,7 +617,7 @@ launched at the fall of clk and sampled at the next rise.
 | state | sign | DAC code | trip_code | done | leaves |
 |---|---|---|---|---|---|
 | IDLE | 0 | 0 | 0 | 0 | at the first rise of clk that sees the synchronised test_en high |
-| SETTLE (entry wait) | 0 | 0 | 0 | 0 | after 12 periods |
+| SETTLE (entry wait) | 0 | 0 | 0 | 0 | after 56 periods |
 | FREE (release) | 1 | 63 | 0 | 0 | to STEPPING once at least 2 periods have passed and out reads low, at most 16 periods. Else to FINISHED with trip_code 0 |
 | STEPPING | 0 | start, one up every 4 periods | 0 | 0 | to FINISHED at out's rising edge, with the code that the deciding strobe saw. After 4 periods at code 63 with no edge, to FINISHED with 63 |
 | FINISHED | 0 | trip_code | the result | 1 | when test_en falls |
@@ -616,16 +628,18 @@ Timing from the rise of test_en, counted in rising edges of clk:
 |---|---|
 | synchronised test_en | 2 |
 | entry wait begins (IDLE to SETTLE) | 3 |
-| release begins (code 63, sign 1) | 15, which is 14 to 15 periods after test_en |
-| stepping begins at the start code S, at the earliest | 17 |
-| code S + n begins | 17 + 4n, later by as many periods as the release ran over 2 |
+| release begins (code 63, sign 1) | 59, which is 58 to 59 periods after test_en |
+| stepping begins at the start code S, at the earliest | 61 |
+| code S + n begins | 61 + 4n, later by as many periods as the release ran over 2 |
 | done after out's rise | the second rising edge after the deciding strobe |
-| done with no edge | 17 + 4 (64 - S) at the earliest, 31 + 4 (64 - S) at the latest |
-| done after a failed release | 31 |
+| done with no edge | 61 + 4 (64 - S) at the earliest, 75 + 4 (64 - S) at the latest |
+| done after a failed release | 75 |
 
-The release thus comes at least 140 us after test_en rises, past the DAC's settling time, which row
-tdac_entry limits to 120 us. A run from start code S that trips at code N ends about 19 + 4 (N - S)
-periods after test_en. After done the DAC keeps the trip code with sign 0, and out stays high.
+The release thus comes at least 580 us after test_en rises. That covers the DAC's settling from
+power-up, 0.41 / 0.49 / 0.33 ms at typical, slow_cold and fast_hot (design notes, entry 50), so
+test mode may be entered as soon as the supply is up, and with room the settling from a running
+state, which row tdac_entry limits to 120 us. A run from start code S that trips at code N ends
+about 63 + 4 (N - S) periods after test_en. After done the DAC keeps the trip code with sign 0, and out stays high.
 
 The comparator's first decision after a code change takes its clamp phase at the old code. It sees
 the mean of the old and new fields, and the following decisions see the new field alone. A decision
@@ -646,22 +660,39 @@ The LSB of 0.1 mT is the design value. The DAC's own LSB (figure dac.lsb_mt) and
 from it, and row test_trip holds the whole difference between the test trip read this way and the
 magnetic operate point.
 
+### What the test trip measures
+
+The injected voltage per code is I_LSB R_inj, and the comparator trips where k A times the
+injected voltage reaches V_th. The test trip in codes is therefore V_th / (k A I_LSB R_inj), the
+electronics' threshold expressed through R_inj, and it is quoted in mT through the design value of
+0.1 mT a code, which holds for a plate of 310 V/AT at 100 uA. The magnetic operate point is
+V_th / (k A S_I I_p). The two agree only as far as I_LSB R_inj stands for S_I I_p, so the test
+cannot see the sensitivity of the real plate. The bench plate fixes S_I at 310 V/AT (with its
+800 ppm/K), and row test_trip holds the agreement for that plate alone. A plate whose S_I is x %
+high moves the magnetic B_OP x % down while the test trip stays where it is.
+
+A tester therefore uses the test trip for the electronics: gain, demodulator, threshold and
+comparator, with no magnet. It relates the test trip to the magnetic operate point once, on a
+sample of parts measured with a calibrated field, and sets its test limits from that relation and
+from the plate's own sensitivity spread, which the test cannot measure.
+
 ### Conditions
 
 - test_en must be low during power-up. With test_en high from power-up the asynchronous reset never
   comes, and the sequencer starts from whatever state its flops take. An unused state encoding
   returns to IDLE.
-- Test mode is entered no earlier than 0.5 ms after the supply is up, because the DAC's unit gate
-  lines start at the rails and take about 0.4 ms to settle from power-up (signoff/pending,
-  tdac_powerup).
+- test_en may rise as soon as the supply is up. The DAC's unit gate lines start at the rails and
+  take up to 0.49 ms to settle from power-up, which the entry wait covers. Bench testmode enters
+  25.25 us after the supply ramp, at the first moment out is set, and own row test_entry keeps it
+  there.
 - start5..start0 are set before test_en rises and held until done. The SDC treats them as static.
 - The field at the plate adds to the injected one. The test is made with no magnet near the part.
 
 ### Use on a tester
 
-1. Power the part with test_en low, and wait at least 0.5 ms.
+1. Power the part with test_en low. test_en may rise once the supply is up.
 2. Set the start code a few codes below the lowest expected trip. B_OP of 1.2 mT is code 12.
-3. Raise test_en and wait for done, at most 31 + 4 (64 - start) periods.
+3. Raise test_en and wait for done, at most 75 + 4 (64 - start) periods.
 4. Read trip5..trip0. A code above the start and below 63 gives B_OP = (code - 0.5) x 0.1 mT. A code
    equal to the start is repeated from a lower start. 63 and 0 mark a part whose trip lies out of
    range or whose output is stuck.
@@ -674,7 +705,7 @@ Row logic_bench runs the self-checking cocotb bench rtl/tb/test_seq.py around rt
 with model/switch.py as the plant. At every fall of clk the plant decides from the code and sign
 that seq drives, as the comparator would, with the mean of old and new field on the first decision
 after a change. Every run is checked for the reset values through the entry wait, the release at the
-fifteenth rising edge and its expected length, stepping only after out reads low, four periods a
+fifty-ninth rising edge and its expected length, stepping only after out reads low, four periods a
 code up by one with sign 0, trip_code 0 before done, done two periods after out rose, trip_code and
 the DAC equal to the expected trip at done, and every output held after done.
 
@@ -696,7 +727,7 @@ the DAC equal to the expected trip at done, and every output held after done.
 | trip_on_third_decision | 0.15 mT more on the third decision of code 19, trip at 19 |
 | trip_on_fourth_decision | the same on the fourth decision, seen after the step to 20, trip_code and DAC 19 |
 | noisy_runs | 100 runs from code 12, B_OP 2.0 mT, 0.2 mT rms on every decision (seed 1), rises on the third and fourth decision included |
-| drop_sweep_without_reset | rst_n held high, test_en high over 1 to 36 rising edges, from the entry wait to past done |
+| drop_sweep_without_reset | rst_n held high, test_en high over 1 to 80 rising edges, from the entry wait to past done |
 | enable_glitch_high_without_reset | rst_n held high, a 3 us high glitch while idle |
 | out_stuck_high | done with trip_code 0 after 16 periods of release, then a clean run |
 | power_up_enable_high | test_en high from power-up in every state encoding but FINISHED, and with every flop unknown |
@@ -729,10 +760,18 @@ sky130hd, flow/config.mk) and then times the routed database in OpenSTA, one Lib
 
 The figures are rows slack_slow and slack_fast (the worst of setup and hold slack in each session)
 and route_violations (the detailed router's DRC violations, checked against its log's count, plus
-antenna violations and unrouted signal nets). `make gates` then writes spice/seq_gates.spice from
-the routed netlist as the kit's standard cells, with taps, fill and decaps left out and the supplies
-connected; spice/shaft_trip.spice joins it to hall_afe. No CI bench simulates those cells (see What
-is not met).
+antenna violations and unrouted signal nets). `make gates` then writes two views of the routed
+netlist, with taps, fill and decaps left out. spice/seq_gates.spice holds the kit's standard cells
+as transistors with the supplies connected, the view for the IP's LVS, which no CI bench simulates
+(146 cells made the chain eleven times slower, design notes entry 45). rtl/seq_gates.v holds the
+same netlist as Verilog. From the port list of spice/seq_gates.spice, flow/cosim.py writes
+rtl/seq_cosim.v, a top with one input and one output vector, and spice/seq_cosim.spice, subcircuit
+seq with the same ports. The latter runs the gate netlist with the kit's functional cell models in
+Icarus under ngspice's d_cosim, reads its inputs at half the supply and drives its outputs rail to
+rail through 1 kOhm. spice/shaft_trip.spice joins either view to hall_afe, and bench testmode uses
+the second. `make cosim` compiles it to build/cosim/seq.vvp before signoff, as the core is
+extracted. After a change to rtl/seq.sv, `make flow gates` is run again and its outputs are
+committed.
 
 ## Model
 
@@ -888,28 +927,28 @@ its limit. The wider bandwidth (344 kHz floating) and the 7.60 nV/rtHz at fast_h
 at the switch point by about 1.24 over typical (1.11 for the root of the bandwidth against
 278.8 kHz, 1.12 for the density against 6.80), which row noise shows.
 
-The test DAC and the demodulator have three more open items:
+The test DAC and the demodulator have two more open items:
 
-- tdac_powerup: from power-up the DAC's unit gate lines start at the rails and its injected voltage
-  takes about 0.4 ms to settle (typical, scratch power-up deck). No row holds that time, and test
-  mode is entered no earlier than 0.5 ms after the supply is up.
 - tdac_standby: the DAC draws about 3.1 uA of its own plus the 10 uA reference with test_en low,
   where the budget was none. It keeps its bias lines up so that enable settles in time, and
   supply_current holds.
 - k_budget: k lies below its budget of 0.96 (see Demodulator). R1 and R2 are shortened to keep B_OP
   at 2.0 mT, and the model takes k as measured with the preamplifier in place.
 
-The sequencer is not simulated as transistors in the chain (pending item sequencer). With the IP
-top, hall_afe beside the 146 routed kit cells of seq, the first 40 us of testmode took 224 CPU-s
-against 20 s for hall_afe alone (12139 circuit equations against 2453, the same time points), and
-testmode at typical did not finish within signoff's 30-minute limit. The testmode bench therefore
-drives sign and d5..d0 itself, in the sequence that the sequencer makes, and the sequencer is shown
-by its cocotb bench around the model, its Icarus reset test and its flow (rows logic_bench,
-logic_reset, slack_slow, slack_fast and route_violations).
+One own row is open, powerup_zero_reversed. With the plate offset reversed and the supply and IREF
+ramped together over 100 us, out is set high at 0 mT and held: high for 45.0 / 35.0 / 55.0 us of
+the run at typical, slow_cold and fast_hot (run CI-10). The plate current follows IREF, which is
+still rising when the power-on reset releases at about 1.44 V, so the amplified offset grows by
+about 10 mV between the clamp's sample and the decision and reads as a field. At -4.5 mT the next
+decision clears it (row powerup_slow), and with a 1 us ramp or the offset the other way the chain
+starts low. Until the power-on reset also waits for IREF, an application holds IREF at its value
+before the supply passes about 1.4 V, or applies a field below B_RP once after power-up.
 
-The whole CI run took 214 CPU-minutes (user and system) in run CI-9, over the 150 that a
-two-core machine allows in CI's 120 minutes (pending item ci_time). The DAC bench (59), steps (53),
-trip (34) and testmode (29) take most of it, and none has been shortened yet.
+The sequencer runs in the chain as its gate netlist in Icarus, not as transistors: with the 146
+routed kit cells as transistors beside hall_afe, the first 40 us of testmode took 224 CPU-s against
+20 s for hall_afe alone, and testmode at typical did not finish within signoff's 30-minute limit
+(design notes, entry 45). The cells' transistor view, spice/seq_gates.spice, is kept for the IP's
+LVS.
 
 ## Plots
 
@@ -918,22 +957,22 @@ trip (34) and testmode (29) take most of it, and none has been shortened yet.
 
 ![Hysteresis at typical](plots/hysteresis.png)
 
-The output against the field over the up and down ramps at typical, bench trip, run CI-9.
+The output against the field over the up and down ramps at typical, bench trip, run CI-10.
 
 ![Operate and release points](plots/trip_points.png)
 
 B_OP and B_RP at the three corners and over temperature at typical, with the limits and the stretch
-band, bench trip, run CI-9.
+band, bench trip, run CI-10.
 
 ![Test DAC linearity](plots/dac_linearity.png)
 
 DNL and INL of the test DAC at typical against the end-point line, with the envelope of the mismatch
-samples, bench dac, run CI-9.
+samples, bench dac, run CI-10.
 
 ![Test-mode trip against magnetic trip](plots/test_trip.png)
 
 The test-mode trip against the magnetic operate point at the three corners, with the test_trip limit
-about identity, bench testmode, run CI-9.
+about identity, bench testmode with the sequencer's gate netlist, run CI-10.
 
 ![The drawn core](plots/core.png)
 

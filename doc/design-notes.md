@@ -283,12 +283,159 @@ Runs are `signoff sim signoff/shaft_trip.toml BENCH --corner slow_cold --samples
     commit cb286da sample 31 fell through gmin and source stepping to the transient fallback
     (DNL 24 LSB). Not fixed: noopiter is gone, and the bench keeps its 500 Newton iterations.
 
+## CI time
+
+Runs are `signoff sim signoff/shaft_trip.toml dac --corner typical` on the work tree after
+commit de66613, timed with /usr/bin/time (user and system, signoff's own work included) on a
+machine shared with other runs.
+
+47. **The DAC bench solved every code from scratch.** Each of its 131 operating points ended in
+    gmin stepping (entry 46), 94 CPU-s a run at typical and 59 of run CI-9's 214 CPU-minutes,
+    although the DAC's references do not move with the code. In a transient at the operating
+    point's tolerances with 10 ns steps, V(inp) - V(inn) came within 0.001 uV of its final value
+    4.4 us after a ph0 edge and within 4.0 us after the code steps 31 to 32, 32 to 63 and 63 to
+    0. The amplifier's outputs are the slowest nodes it sees (0.1 uV after 7.3 us). The DAC's
+    gate lines ptop and ntop keep tails of a few nV for up to 100 us, but after 20 us the read
+    moves by less than 0.02 nV.
+    Fix: one operating point and one transient. Pulse sources through the 1 kOhm resistors count
+    the code once every two 20 us holds, with 2 ns edges and ph0 high in the first hold. The
+    count runs from code 21 round to code 21, so the last period gives code 21 and the first,
+    just after the operating point, serves only the repeat check. Each hold is read on the edge
+    that ends it, and the bench writes the code that the sources show there, so a wrong sequence
+    fails the post script (tried with d0 shifted by a period).
+
+    The transient at reltol = 1e-7 and abstol = 1e-16 stopped at 1.78 ms on a time step too
+    small, and at the default trtol the step control spent about 1000 points of 5 ps on each
+    edge (22 CPU-s for 8 holds). The bench now runs at reltol = 1e-4, vntol = 1e-9 and
+    abstol = 1e-14, with trtol = 1000 and a 1.25 us step limit. Against it, a whole run at
+    reltol = 1e-6, vntol = 1e-11 and abstol = 1e-15 reads every code within 1e-4 uV, 40 us holds
+    within 1e-4 uV (also at slow_cold and fast_hot), and a 0.31 us step limit within 4e-4 uV,
+    all far below 0.01 LSB (0.03 uV). In six holds with the trapezoidal rule the reads were off
+    by up to 8 uV, so Gear stays.
+
+    | figure, typical | operating points | transient |
+    |---|---|---|
+    | dnl_lsb | 0.00027375 | 0.00027375 |
+    | inl_lsb | 0.00018251 | 0.00022813 |
+    | inl_mid_lsb | 6.845e-05 | 6.8469e-05 |
+    | lsb_uv | 3.1311 | 3.1311 |
+    | plate_share_pct | -3.1398e-05 | -3.1494e-05 |
+    | idd_on_ua, idd_off_ua | 3.3235, 3.1246 | 3.3235, 3.1246 |
+    | ileak_off_pa | 141.08 | 141.08 |
+    | repeat check (uV) | +3.2e-05 | -3.2e-05 |
+    | worst dnl_lsb, inl_lsb over 40 samples | 0.176, 0.091 (run CI-9) | 0.17637 (sample 32), 0.091386 (sample 23) |
+    | CPU-s, typical alone | 93.9 | 18.4 |
+    | CPU-minutes, typical and 40 samples | 59 (run CI-9) | 11.0 (-j 2) |
+
+    Every code of the typical run and of samples 12, 23, 31 and 32 (the old deck run by hand on
+    the same draws) agrees with the operating points to the six digits that dac_codes.txt holds,
+    within one unit of the last (0.001 uV). The INL at typical moved by 5e-5 LSB through that
+    rounding at code 58. The repeat check stayed within 1e-4 uV in all 41 runs, and none fell
+    back to source stepping. The bench reads sensibly at slow_cold (LSB 3.382 uV, ileak_off_pa
+    132) and fast_hot (LSB 3.028 uV, ileak_off_pa 3412), where no row asks for it.
+
+48. **The state holders stand against a solver flip, and looser tolerances undo them.** Entry 33
+    was checked in a worktree of commit 70eb39f (steps, slow_cold, mismatch sample 39, sim).
+    Within one accepted 0.63 ns step, srq and srqb swapped and out fell, and the clamp fell 8 ns
+    earlier than in a clean run, while set_n, rst_n and rstb stayed at the supply. The same sample
+    was clean with chgtol = 1e-16, with trtol = 1, with reltol = 1e-5 and with a time point forced
+    every 1 ns near CLK's edges, at 2.6, 1.75, 2.0 and 2.8 times the CPU. The 7e-14 C of entry 33
+    is not the test that ngspice makes, whose charge floor is reltol x chgtol and scales with
+    trtol. Without the holders on the extracted core, steps at slow_cold counted errors in 1 of 40
+    samples, in 2 with reltol = 1e-3 and trtol = 1, and in 8 with ngspice's reltol = 1e-3 and
+    vntol = 1e-6. Each probed case swapped the latch within one step with no set or reset asserted,
+    and was clean with reltol = 1e-5. With trtol = 1 all 40 samples were clean at 2.2 times the
+    CPU, and so were all 40 with the holders and the fixture's tolerances. With the holders,
+    reltol = 1e-3 still failed 5 of 40 samples, because its 20 ns steps across the strobe's fall
+    half-charged the 100 fF. Not changed: the holders and the fixture's tolerances stay, because
+    trtol = 1 would double the CPU of every whole-chain bench (review case T3).
+
+49. **The chain's benches spent most of their time in the DAC.** steps at typical took 48 CPU-s
+    over 11379 time points, and 20 CPU-s with the DAC left out, though the DAC is idle with
+    test_en low. ngspice's bypass skips a device's evaluation inside a time point's Newton
+    iterations while its terminal voltages and currents stay within the tolerances. With
+    `bypass=1` in bench/fixture.spice the same run took 35 CPU-s with the same figures (latency
+    4.75908 against 4.75907 us), steps at slow_cold over 40 samples switched in the same period as
+    before with no error, and trip at slow_cold read the same switch points (sim, scratch copies).
+    reltol = 3e-4 and 5e-4 with bypass took 31 and 28 CPU-s but were not run over the mismatch
+    samples, where reltol = 1e-3 failed (entry 48), so the chain keeps reltol = 1e-4. In the
+    whole run B_RP at fast_hot read -1.774 mT, one 0.05 mT ramp step from -1.824 mT (run CI-9),
+    so b_sum there reads 0.050 mT; every other switch point read as before.
+
+## Test mode with its sequencer
+
+Runs are `signoff sim signoff/shaft_trip.toml BENCH --corner C --samples 0` on the work tree after
+commit de66613, or scratch decks where an entry says so.
+
+50. **The DAC was not ready for a test entered soon after power-up.** With the supply and IREF
+    ramped over 1 us and test_en high from 20 us, a scratch copy of the entry deck put the
+    injection within 1 % of its final value 414 / 485 / 333 us after the ramp (typical /
+    slow_cold / fast_hot). For 250-400 us it sat near half its value, because one of the four
+    unit arrays' gate lines, charged by its 50 nA reference, was still slewing. The sequencer
+    waited 12 periods from test_en, so a tester that raised test_en 100 us after power-up would
+    have stepped codes on a DAC at half its LSB. Fix: ENTRY_WAIT = 56 periods in rtl/seq.sv, so
+    the release comes 59 periods after test_en, 0.59 ms, at least 0.1 ms past the DAC's settling
+    at slow_cold even with test_en raised as the supply comes up. The cost is 0.44 ms more a test.
+    Bench testmode now enters test mode 25.25 us after power-up, the earliest with out set high,
+    and own row test_entry keeps it there.
+
+51. **The sequencer's gate netlist in the chain.** Entry 45 ran seq's 146 routed kit cells as
+    transistors. testmode now runs the same routed netlist as Verilog with the kit's functional
+    cell models in Icarus, inside ngspice's d_cosim (spice/seq_cosim.spice, built by `make gates`
+    and `make cosim`), bridged at half the supply, with 1 kOhm in each output. The sequencer
+    changes the code at CLK's rise, 120-190 ns before the clamp opens. At typical the run gave
+    trip_code 20 from the sequencer's pins, equal to the code on the DAC's pins at out's rise,
+    and test_trip -0.074 mT (reltol 1e-4, 16 CPU-minutes for 1290 us).
+
+52. **A false high at 0 mT after a 100 us supply ramp (case found while adding powerup_zero).**
+    With the plate offset reversed (doff = -100.5) and the supply and IREF ramped over 100 us,
+    out rose at 90.0 / 100.0 / 80.0 us and stayed high at 0 mT at every corner; the 1 us ramp and
+    the offset the other way are clean. Probed at typical: rstb releases at 80.2 us (1.44 V), and
+    30 ns before the next strobe V(a) - V(b) read +3.67 mV where -14.7 mV is due with the offset
+    the other way. The plate current follows IREF, which is still rising, so the amplified
+    offset grows by about 10 mV between the clamp's sample and the decision (97.7, 134.9 and
+    154.6 mV at the amplifier's output at 80, 90 and 100 us), and it reads as a field. At
+    -4.5 mT the next decision clears it, which is why powerup_slow passes; at 0 mT the
+    hysteresis holds it. Not fixed: the power-on reset releases on the bias cell, which has no
+    knowledge of IREF. Own row powerup_zero_reversed keeps the case, listed in signoff/pending.
+
+## CPU of the chain with the sequencer
+
+Runs are the whole `make test` on the work tree of commit 5d54885 before its last bench
+changes, with each process's CPU read from /proc, and scratch copies of testmode's deck.
+
+53. **Any XSPICE instance doubles the time points.** testmode with the sequencer took about
+    16 CPU-minutes a corner, twice what its length suggested: about 1500 time points a period
+    against 690 in trip, over the whole run and not only in test mode. Scratch copies of its
+    first 100 us at typical gave 22185 points with the d_cosim instance and its bridges, the
+    same with d_cosim removed, 22188 with one adc_bridge on a static pin alone, and 10045 with no
+    XSPICE instance. Neither tstep, trtol = 7 stated explicitly nor minbreak changed it. Not
+    fixed: the sequencer needs d_cosim, so testmode carries the cost (48 CPU-minutes for its
+    three runs).
+
+54. **Shorter chain benches.** The whole run took 152 CPU-minutes. steps now steps from -4.5 mT
+    straight to +4.5 mT at 15.25 us, without the first 0 mT level, and runs 95 us instead of
+    115. That step is the harder case for the first decision, whose clamp phase at -4.5 mT
+    cancels the evaluation at +4.5 mT, so steps_operate reads the second decision (about
+    14.76 us) at every corner. Out at 0 mT after power-up is held by the rows powerup_zero
+    instead. testmode's magnetic ramp covers 1.6 to 2.6 mT (20 periods) instead of 1.45 to
+    2.75 mT, which still brackets B_OP at every corner and at the fast_cold crossing (1.82-2.42 mT).
+
+## Crossings with the sequencer
+
+55. **Two rows at one time point.** `make crossings` ended SIGNOFF FAIL because
+    bench/post/chain.py refused testmode's table at fast_cold: ngspice had written two rows at
+    870.005 us, an event time of the d_cosim bridges, and the post required strictly rising
+    time. Fix: rows at a repeated time point keep the later one, and time that goes back still
+    fails (tests/test_chain.py). The post then read test_trip -0.324 mT from that table.
+
 ## Open limits and attempts
 
 Attempts are counted from the first whole run that missed the limit (the first `signoff run`
 on the work tree, before commit 932c8bc; entry 18 is that run); three recorded attempts that
 fail put a row to the out-of-reach test. Figures are schematic, from run CI-4 (`bash .ci/run`
-on a clean clone of commit c0d8990) unless a row says otherwise.
+on a clean clone of commit c0d8990) unless a row says otherwise; run CI-10 is the same on commit
+5d54885.
 
 | limit | figure | attempts | note |
 |---|---|---|---|
@@ -297,8 +444,9 @@ on a clean clone of commit c0d8990) unless a row says otherwise.
 | ina budgets (linearity at 5 mV, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row; their cost is in doc/datasheet.md, What is not met |
 | k >= 0.96 | 0.916-0.935 (scratch, commit c0d8990) | 0 | re-budgeted (entry 24), pending k_budget |
 | latch_offset_mismatch (0.7 mV sigma at slow_cold) | met: 0.591 mV (0.827 before), run CI-6 | 1 (entry 43) | closed |
-| CI within 150 CPU-minutes | 214 CPU-minutes, run CI-9 | 1 (entry 46, reverted) | open, pending ci_time |
-| sequencer's gate netlist in the chain's testmode | did not finish at typical within 30 minutes | 1 (entry 45) | open, pending sequencer |
+| CI within 150 CPU-minutes | met: 126 and 142 CPU-minutes, runs CI-10 and CI-11 (214 in run CI-9) | 4 (entry 46, reverted; entries 47, 49 and 54) | closed |
+| sequencer's gate netlist in the chain's testmode | met: test_trip -0.074 / -0.374 / +0.176 mT, run CI-10 | 2 (entry 45 as transistors; entry 51 in d_cosim) | closed |
+| powerup_zero_reversed (own row, 0 us high) | 45.0 / 35.0 / 55.0 us high on the 100 us ramp, run CI-10 | 0 (entry 52) | open, signoff/pending |
 
 The amplifier's budget misses and what they cost the binding rows are given in doc/datasheet.md
 (What is not met).
