@@ -39,8 +39,9 @@ the form of the project.
 Every figure up to D1 is transistor level on the schematic with estimated wire loads; later
 ones run on the extracted core. Run CI-1 is ``bash .ci/run`` on a clean clone of commit 510da7d, and run CI-2 is the
 same on commit 3d238a5, which repeated every figure of CI-1. Run CI-4 is the same on commit
-c0d8990 (SIGNOFF OPEN, 1186 s, 145 CPU-minutes), and run CI-10 the same on commit 5d54885, with
-the core extracted and the sequencer in the chain (see the README). A run marked sim is
+c0d8990 (SIGNOFF OPEN, 1186 s, 145 CPU-minutes), and run CI-12 the same on commit e491970, with
+the core extracted and the sequencer in the chain (see the README); runs CI-10 and CI-11 of an
+earlier session, on commits that did not land, printed the same figures. A run marked sim is
 ``signoff sim signoff/shaft_trip.toml BENCH`` on the blocks of that commit, and scratch marks a
 copy of a bench's deck with one change. Three figures in a row are typical, slow_cold and
 fast_hot.
@@ -347,7 +348,7 @@ fast_hot.
      - major
      - testmode runs the IP top with the sequencer's routed gate netlist in Icarus under
        d_cosim (spice/seq_cosim.spice), and reads trip5..trip0 after done.
-     - test_trip (CI-10): -0.074 / -0.374 / +0.176 mT, trip code 20 / 21 / 20 from the
+     - test_trip (CI-12): -0.074 / -0.374 / +0.176 mT, trip code 20 / 21 / 20 from the
        sequencer's pins, equal to the DAC pins' code at out's rise.
    * - T2
      - Power-up was checked only at -4.5 mT, where a false high clears at the next decision. At
@@ -356,7 +357,7 @@ fast_hot.
      - Own rows powerup_zero (0 mT, 1 us and 100 us ramps) and powerup_zero_reversed (the same
        with the plate offset reversed). The second fails on the 100 us ramp (G1) and stands in
        signoff/pending.
-     - powerup_zero (CI-10): 0 us high at every corner and both ramps. powerup_zero_reversed:
+     - powerup_zero (CI-12): 0 us high at every corner and both ramps. powerup_zero_reversed:
        0 us on the 1 us ramp, 45.0 / 35.0 / 55.0 us on the 100 us ramp.
    * - T3
      - The SR latch's and por's 100 fF holders answered a flip that may be numerical, and no rerun
@@ -367,16 +368,16 @@ fast_hot.
        1 of 40 samples failed at the chain's tolerances. The holders stay, and their comment
        says what they answer.
      - steps over 40 samples at slow_cold with and without the holders and with trtol = 1 (sim);
-       function_mismatch (CI-10): 0 errors.
+       function_mismatch (CI-12): 0 errors.
    * - T4
      - Crossings ran no trip or testmode, so b_op, b_rp, b_sum and test_trip were not shown at
        ff 1.98 V -40 C with res high or at ss 1.62 V 120 C with res low.
      - major
      - trip and testmode with their rows at slow_hot and fast_cold in signoff/crossings.toml,
        printed by bench/post/crossings_table.py.
-     - make crossings on commit 32c7b9b: B_OP 1.874 / 2.274 mT, b_sum below the grid,
-       test_trip +0.176 / -0.324 mT at slow_hot / fast_cold (the latter by the fixed post on
-       the run's table, design notes entry 55).
+     - make crossings on a clean clone of commit e491970 (SIGNOFF PASS): B_OP 1.874 /
+       2.274 mT, b_sum below the grid, test_trip +0.176 / -0.324 mT at slow_hot / fast_cold
+       (design notes entry 55 for the post's repeated time row).
    * - T5
      - b_op, b_rp and b_sum are read on a 0.05 mT grid and agree on a 0.02 mT grid, and "0.000"
        means below the grid.
@@ -397,7 +398,7 @@ fast_hot.
      - blocking
      - ENTRY_WAIT = 56 periods, so the release comes 0.59 ms after test_en. testmode enters
        25.25 us after power-up. Own rows test_entry, test_release and tdac_powerup.
-     - test_entry (CI-10): 24.4 / 24.3 / 24.4 us; test_release 589.75 us; tdac_powerup
+     - test_entry (CI-12): 24.4 / 24.3 / 24.4 us; test_release 589.75 us; tdac_powerup
        403.6 / 475.1 / 323.7 us after test_en.
    * - B2
      - The CPU plan rested on fixes that the design notes refuted, and a run tuned just under
@@ -406,7 +407,7 @@ fast_hot.
      - The dac bench as one operating point and one transient (entry 47), bypass in the fixture
        (entry 49), shorter steps and testmode (entry 54), a CPU table per bench in the README.
        The cost of the XSPICE bridges is entry 53.
-     - CI-10: 126 CPU-minutes (1084 s wall), CI-11: 142; README, CPU table.
+     - CI-12: 137.5 CPU-minutes (1235 s wall; CI-10 and CI-11 read 126 and 142); README, CPU table.
    * - B3
      - As T7, from the reading of the plan beyond the specification.
      - blocking
@@ -419,7 +420,7 @@ fast_hot.
      - blocking
      - Listed in signoff/pending with its cause (design notes, entry 52). Not fixed: the power-on
        reset releases on the bias cell, which cannot see IREF still ramping.
-     - CI-10: SIGNOFF OPEN with that one row open.
+     - CI-12: SIGNOFF OPEN with that one row open.
    * - G2
      - No row checked that the entry wait covers the DAC's start. The sequencer rebuilt with an
        entry wait of 12 and of 1 period passed test_trip and test_entry, because the ramp from
@@ -427,7 +428,7 @@ fast_hot.
      - major
      - Own rows test_release (at least 580 us after test_en) and tdac_powerup (the DAC within 1 %
        of its value at most 570 us after test_en raised 10 us after a 1 us ramp).
-     - CI-10: test_release 589.75 us; the mutant with 12 periods releases at 175 us and fails it
+     - CI-12: test_release 589.75 us; the mutant with 12 periods releases at 175 us and fails it
        (review run).
    * - G3
      - A gate netlist left behind by a change of rtl/seq.sv passed CI, because the logic rows ran
@@ -436,7 +437,7 @@ fast_hot.
      - major
      - Own row logic_gates_bench runs the cocotb bench on rtl/seq_gates.v with the kit's
        functional cell models, every case but the one that sets the RTL's own registers.
-     - logic_gates_bench (CI-10): 0 failures. A trip_code[3] stuck at 0 in the gates fails its
+     - logic_gates_bench (CI-12): 0 failures. A trip_code[3] stuck at 0 in the gates fails its
        noisy_runs case (review run).
    * - G4
      - The trip pins were checked at one code a corner (20, 21, 20), so two swapped or stuck trip
@@ -451,7 +452,7 @@ fast_hot.
        12 runs, on a run already over its budget.
      - major
      - Entries 47, 49, 53 and 54; the per-bench CPU table in the README.
-     - CI-10: 126 CPU-minutes, testmode 39 of them.
+     - CI-12: 137.5 CPU-minutes, testmode 45 of them.
    * - G6
      - The datasheet, signoff/pending and a Makefile comment still described the old sequence.
      - minor

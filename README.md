@@ -65,12 +65,11 @@ as the clamp closes (doc/design-notes.md, entry 19). Two blocks are added: pream
 
 ## Results
 
-Figures of run CI-10: `bash .ci/run` with an empty HOME on a clean clone of commit 5d54885, on
-this 8-core machine, 2026-12-24, with the machine otherwise idle: 1084 s wall, 126 CPU-minutes
-(user and system), SIGNOFF PASS for the core and SIGNOFF OPEN for the chain, exit 0. Run CI-11,
-the same on commit 0b5c326 (the post script's reading of repeated time points), printed every
-figure of CI-10 again, in 1249 s wall and 142 CPU-minutes: the same processes each took about
-13 % more CPU, with nothing else of this project running. The one open item is own row powerup_zero_reversed
+Figures of run CI-12: `bash .ci/run` with an empty HOME on a clean clone of commit e491970, on
+this 8-core machine, 2026-12-24, with the machine otherwise idle: 1235 s wall, 137.5 CPU-minutes
+(8105 s user, 143 s sys), SIGNOFF PASS for the core and SIGNOFF OPEN for the chain, exit 0.
+Runs CI-10 and CI-11 of an earlier session, on commits that did not land, printed the same figures
+in 126 and 142 CPU-minutes. The one open item is own row powerup_zero_reversed
 (signoff/pending). The source of a chain figure is the transistor netlist with the core extracted
 by Magic (capacitance only) and every other block from its schematic; testmode adds the
 sequencer's routed gate netlist in Icarus under d_cosim. "extracted" marks the core alone.
@@ -147,39 +146,39 @@ CPU time per bench, user and system (read every second from /proc for each ngspi
 tool process of the run; the rest is pytest, signoff and Python), against the budget of 150
 CPU-minutes for the whole run:
 
-| bench | runs | CI-10 CPU-minutes | CI-11 CPU-minutes |
-|---|---|---|---|
-| testmode | 3 | 39.1 | 45.0 |
-| steps | 43 | 23.4 | 25.5 |
-| trip | 6 | 17.8 | 21.5 |
-| dac | 41 | 13.0 | 10.5 |
-| powerup | 30 | 10.2 | 11.9 |
-| model | 3 corners x 41 samples | 4.7 | 5.4 |
-| agree | 3 | 3.5 | 5.2 |
-| resolve, idd, offset, entry, clamp, por, threshold, startup, ina | 113 | 5.8 | 7.2 |
-| flow, logic, logic_gates, reset | 4 | 1.2 | 1.7 |
-| core (DRC, LVS, extraction, core bench) and the planted faults' runs | | 1.0 | 0.5 |
-| processes above | | 119.6 | 135.1 |
-| whole run (`.ci/run`'s user + sys) | | 126.1 | 142.0 |
+| bench | runs | CI-12 CPU-minutes |
+|---|---|---|
+| testmode | 3 | 45.2 |
+| steps | 43 | 23.7 |
+| trip | 6 | 19.7 |
+| powerup | 30 | 13.6 |
+| dac | 41 | 10.8 |
+| model | 3 corners x 41 samples | 4.8 |
+| agree | 3 | 3.7 |
+| resolve, offset, idd, entry, por, clamp, threshold, startup, ina | 115 | 6.7 |
+| flow, logic, logic_gates, reset | 4 | 1.3 |
+| core (DRC, LVS, extraction, core bench) and the planted faults' runs | | 1.4 |
+| processes above | | 130.9 |
+| whole run (`.ci/run`'s user + sys) | | 137.5 |
 
 testmode costs twice what its length suggests: any XSPICE event-driven instance (the d_cosim
 bridges) doubles ngspice's time points over the whole run (1500 against 690 a period, a scratch
 copy of the deck with and without one adc_bridge), and no option tried brought them back
 (doc/design-notes.md, entry 53).
 
-Crossings (`make crossings`, signoff/crossings.toml, on the work tree of commit 32c7b9b with the
-core extracted, about 21 minutes wall with three runs at a time, CPU not read): the benches
+Crossings (`make crossings`, signoff/crossings.toml, on a clean clone of commit e491970 with the
+core extracted, 24 minutes wall and 68 CPU-minutes with three runs at a time, 2026-12-24): the benches
 steps, powerup, startup, ina, dac, resolve, latch, clkgen and por run at ss 1.62 V 120 C with
 res/cap low (slow_hot), ff 1.62 V 120 C (fast_hot_1v62) and ff 1.98 V -40 C with res/cap high
 (fast_cold), steps with the plate at 0.73x, 1x and 1.27x, and trip and testmode at slow_hot and
-fast_cold. Every binding and own row holds there: 0 step errors, latency at most 14.76 us,
-powerup 0 us high, startup at most 2.46 us, ina_linear at most 1.78 %, latch_resolves 0, por
-released 9.15 us after a 1 us ramp and at 1.12-1.35 V on a 1 ms ramp, B_OP / B_RP 1.874 /
+fast_cold. Every binding and own row holds there (SIGNOFF PASS): 0 step errors, latency at most
+14.76 us, powerup 0 us high, startup at most 2.46 us, ina_linear at most 1.78 %, latch_resolves 0,
+por released 9.15 us after a 1 us ramp and at 1.12-1.35 V on a 1 ms ramp, B_OP / B_RP 1.874 /
 -1.874 mT at slow_hot and 2.274 / -2.274 mT at fast_cold (b_sum below the 0.05 mT grid), and
-test_trip +0.176 mT (code 21) at slow_hot and -0.324 mT (code 20) at fast_cold. The run ended
-SIGNOFF FAIL because the post script refused fast_cold's testmode table, where ngspice had
-written two rows at one time point (870.005 us); the post now keeps the later row, and
--0.324 mT is that post run by hand on the run's table. The amplifier misses its gain,
+test_trip +0.176 mT at slow_hot and -0.324 mT at fast_cold. An earlier session's run on a work
+tree that did not land printed the same figures but ended SIGNOFF FAIL, because its post script
+refused a testmode table in which ngspice had written two rows at one time point; the post now
+keeps the later row. The amplifier misses its gain,
 bandwidth, noise and current budgets there (signoff/pending). In an earlier run of the crossings
 with the core's schematic (work tree before commit 195e35f), slow_hot with a 100 us supply ramp
 and the plate offset reversed decided high for two periods (90-110 us) while the supply was

@@ -401,8 +401,8 @@ commit de66613, or scratch decks where an entry says so.
 
 ## CPU of the chain with the sequencer
 
-Runs are the whole `make test` on the work tree of commit 5d54885 before its last bench
-changes, with each process's CPU read from /proc, and scratch copies of testmode's deck.
+Runs are the whole `make test` on an earlier session's work tree (its commits did not land) before
+its last bench changes, with each process's CPU read from /proc, and scratch copies of testmode's deck.
 
 53. **Any XSPICE instance doubles the time points.** testmode with the sequencer took about
     16 CPU-minutes a corner, twice what its length suggested: about 1500 time points a period
@@ -427,15 +427,16 @@ changes, with each process's CPU read from /proc, and scratch copies of testmode
     bench/post/chain.py refused testmode's table at fast_cold: ngspice had written two rows at
     870.005 us, an event time of the d_cosim bridges, and the post required strictly rising
     time. Fix: rows at a repeated time point keep the later one, and time that goes back still
-    fails (tests/test_chain.py). The post then read test_trip -0.324 mT from that table.
+    fails (tests/test_chain.py). The post then read test_trip -0.324 mT from that table, and
+    `make crossings` on a clean clone of commit e491970 ends SIGNOFF PASS with the same figure.
 
 ## Open limits and attempts
 
 Attempts are counted from the first whole run that missed the limit (the first `signoff run`
 on the work tree, before commit 932c8bc; entry 18 is that run); three recorded attempts that
 fail put a row to the out-of-reach test. Figures are schematic, from run CI-4 (`bash .ci/run`
-on a clean clone of commit c0d8990) unless a row says otherwise; run CI-10 is the same on commit
-5d54885.
+on a clean clone of commit c0d8990) unless a row says otherwise; run CI-12 is the same on commit
+e491970.
 
 | limit | figure | attempts | note |
 |---|---|---|---|
@@ -444,9 +445,9 @@ on a clean clone of commit c0d8990) unless a row says otherwise; run CI-10 is th
 | ina budgets (linearity at 5 mV, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row; their cost is in doc/datasheet.md, What is not met |
 | k >= 0.96 | 0.916-0.935 (scratch, commit c0d8990) | 0 | re-budgeted (entry 24), pending k_budget |
 | latch_offset_mismatch (0.7 mV sigma at slow_cold) | met: 0.591 mV (0.827 before), run CI-6 | 1 (entry 43) | closed |
-| CI within 150 CPU-minutes | met: 126 and 142 CPU-minutes, runs CI-10 and CI-11 (214 in run CI-9) | 4 (entry 46, reverted; entries 47, 49 and 54) | closed |
-| sequencer's gate netlist in the chain's testmode | met: test_trip -0.074 / -0.374 / +0.176 mT, run CI-10 | 2 (entry 45 as transistors; entry 51 in d_cosim) | closed |
-| powerup_zero_reversed (own row, 0 us high) | 45.0 / 35.0 / 55.0 us high on the 100 us ramp, run CI-10 | 0 (entry 52) | open, signoff/pending |
+| CI within 150 CPU-minutes | met: 137.5 CPU-minutes, run CI-12 (126 and 142 in runs CI-10 and CI-11 of commits that did not land; 214 in run CI-9) | 4 (entry 46, reverted; entries 47, 49 and 54) | closed |
+| sequencer's gate netlist in the chain's testmode | met: test_trip -0.074 / -0.374 / +0.176 mT, run CI-12 | 2 (entry 45 as transistors; entry 51 in d_cosim) | closed |
+| powerup_zero_reversed (own row, 0 us high) | 45.0 / 35.0 / 55.0 us high on the 100 us ramp, run CI-12 | 0 (entry 52) | open, signoff/pending |
 
 The amplifier's budget misses and what they cost the binding rows are given in doc/datasheet.md
 (What is not met).
