@@ -1,7 +1,3 @@
-"""The core (amplifier and demodulator) drawn as one common-centroid cell.
-
-usage: python3 layout/core.py build/gds/core.gds
-"""
 import sys
 
 from devices import (TRACK_PITCH, join, label_track, mim, mos_row, nwell, rect, res_array,

@@ -1,10 +1,3 @@
-"""Device functions of SKY130 drawn with gdstk, shared by every block script: layers, cuts and
-vias, MOS rows with their tracks, res_high_po arrays and MIM capacitors, and the straight wires
-that join them. No placer, router or generator: each block script places its own devices.
-
-Every function draws into the cell that start() made; a script calls start(name) once, draws,
-and write(path).
-"""
 import gdstk
 
 LAYERS = {
