@@ -58,17 +58,20 @@ mismatch: extract
 	@set -o pipefail; signoff sim $(CONFIG) por --corner slow_cold --samples 10 --at tramp=1u,1m -j 3 \
 	  --out build/mismatch/por | tee build/mismatch/por.log
 
-# The core drawn with gdstk (GDS is built, never committed), and its plot for the datasheet.
+# The drawn blocks, each by its own gdstk script (GDS is built, never committed), and the
+# core's plot for the datasheet.
 .PHONY: layout extract core-plot
+DRAWN := core state por
 layout:
 	@mkdir -p build/gds
-	$(PYTHON) layout/core.py build/gds/core.gds
+	@for block in $(DRAWN); do echo "layout/$$block.py"; $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
-# Magic's extraction (signoff extract) with its parallel fingers merged: the netlist that both
-# configurations simulate
+# Magic's extraction (signoff extract); the core's parallel fingers merged, which is the netlist
+# that both configurations simulate
 extract: layout
 	signoff extract -D core_netlist= signoff/core.toml core
 	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
+	signoff extract signoff/core.toml state por
 
 core-plot: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/plots/core.png

@@ -115,9 +115,10 @@ def tap_column(x, y0, y1, kind, net, level):
     strap_to_track(cx, y0, y1, net, level)
 
 
-def strap_to_track(cx, y0, y1, net, level):
-    """Strap a strip spanning y0..y1 to its net's track above or below the row."""
-    ty = level[("up", net)] if ("up", net) in level else level[("down", net)]
+def strap_to_track(cx, y0, y1, net, level, side="up"):
+    """Strap a strip spanning y0..y1 to its net's track on side, else on the other side."""
+    other = "down" if side == "up" else "up"
+    ty = level[(side, net)] if (side, net) in level else level[(other, net)]
     if ty > y1:
         strap(cx, y0, ty + 0.16, ty)
     else:
@@ -129,13 +130,15 @@ def row_width(pattern, l, sd=0.29):
     return sum(len(part) * (l + sd) + sd for part in parts) + len(parts) * 1.21 + 0.41
 
 
-def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.29, taps="vss"):
+def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.29, taps="vss", strips="up"):
     """One row of vertical fingers sharing diffusion, cut by body taps at "|" and at both ends.
 
     pattern names each finger's device; nets maps a device to (gate, drain, source, gate side).
     first gives, a letter a segment, whether the segment starts on a drain or a source.
     up and down list the track nets above and below, nearest first, and spans gives each
-    track's x extent (key "*" for the rest). Returns the row's box and the track heights."""
+    track's x extent (key "*" for the rest). strips names the side whose track a source or
+    drain strip takes where its net has one on both sides. Returns the row's box and the track
+    heights."""
     pitch = l + sd
     y1 = y0 + w
     x_end = x0 + row_width(pattern, l, sd)
@@ -170,7 +173,7 @@ def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.
             rect("li", cx - 0.085, y0 + 0.02, cx + 0.085, y1 - 0.02)
             cuts("licon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.17)
             cuts("mcon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.19)
-            strap_to_track(cx, y0, y1, net, level)
+            strap_to_track(cx, y0, y1, net, level, strips)
 
         # gates
         for i, device in enumerate(segment):
@@ -205,6 +208,20 @@ def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.
         x = x1 + 0.4
         tap_column(x, y0, y1, kind, taps, level)
     return (x0, y0, x + 0.41, y1), level
+
+
+def mixed_row(x0, y0, kind, w, parts, nets, up, down, spans, taps="vss", strips="up"):
+    """Devices of one width and several lengths in one row sharing its tracks.
+
+    parts lists (l, pattern, first, sd) as mos_row takes them, placed left to right, each
+    between body taps. Returns the row's box and the track heights."""
+    x = x0
+    for l, pattern, first, sd in parts:
+        box, level = mos_row(x, y0, kind, w, l, pattern, nets, up, down, spans, first=first, sd=sd, taps=taps,
+                             strips=strips)
+        # implants of neighbouring taps 0.45 um apart
+        x = box[2] + 0.7
+    return (x0, box[1], box[2], box[3]), level
 
 
 def res_array(x0, y0, w, l, top, bottom, top_rows, bottom_rows, span, gap=1.0):

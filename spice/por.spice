@@ -11,8 +11,6 @@ xmna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps
 xmnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* wire load (estimate)
-cwx x vss 1f
 .ends por_nand2
 
 .subckt por vdd vss vbias clamp rstb
@@ -75,19 +73,4 @@ xnrelb vdd vss rstb ready relb por_nand2
 xc_rel rstb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc_relb relb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* wire load (estimate)
-cw_ref ref vss 1f
-cw_replica replica vss 1f
-cw_ok ok vss 1f
-cw_okb okb vss 1f
-cw_timer timer vss 2f
-cw_hold hold vss 2f
-cw_ready ready vss 3f
-cw_clampb clampb vss 2f
-cw_arm_set arm_set vss 2f
-cw_arm arm vss 2f
-cw_armb armb vss 2f
-cw_rel_set rel_set vss 2f
-cw_relb relb vss 2f
-cw_rstb rstb vss 5f
 .ends por

@@ -22,16 +22,4 @@ xms_n state qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xms_p state qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsb_n stateb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsb_p stateb q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire load (estimate)
-cw_q q vss 3f
-cw_qb qb vss 3f
-cw_o1 o1 vss 2f
-cw_o2 o2 vss 2f
-cw_b1 b1 vss 2f
-cw_b2 b2 vss 2f
-cw_out out vss 10f
-cw_outb outb vss 10f
-cw_st state vss 5f
-cw_stb stateb vss 5f
 .ends state
