@@ -58,9 +58,9 @@ mismatch: extract
 	@set -o pipefail; signoff sim $(CONFIG) por --corner slow_cold --samples 10 --at tramp=1u,1m -j 3 \
 	  --out build/mismatch/por | tee build/mismatch/por.log
 
-# The drawn blocks, each by its own gdstk script (GDS is built, never committed), and the
-# core's plot for the datasheet.
-.PHONY: layout extract core-plot
+# The drawn blocks, each by its own gdstk script (GDS is built, never committed), and their
+# plots for the datasheet.
+.PHONY: layout extract layout-plots
 DRAWN := core state por
 layout:
 	@mkdir -p build/gds
@@ -73,8 +73,9 @@ extract: layout
 	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
 	signoff extract signoff/core.toml state por
 
-core-plot: layout
-	$(PYTHON) layout/plot.py build/gds/core.gds doc/plots/core.png
+# one PNG a drawn block in doc/plots/
+layout-plots: layout
+	@for block in $(DRAWN); do $(PYTHON) layout/plot.py build/gds/$$block.gds doc/plots/$$block.png || exit 1; done
 
 # Generates the datasheet's PNGs (hysteresis, trip_points, dac_linearity, test_trip) in
 # doc/plots/ from a finished signoff run, which it does not start. RUN=folder plots another
