@@ -112,17 +112,19 @@ def tap_column(x, y0, y1, kind, net, level):
     rect("li", cx - 0.085, y0 + 0.04, cx + 0.085, y1 - 0.04)
     cuts("licon", cx - 0.085, y0 + 0.12, cx + 0.085, y1 - 0.12, 0.17, 0.17)
     cuts("mcon", cx - 0.085, y0 + 0.12, cx + 0.085, y1 - 0.12, 0.17, 0.19)
-    strap_to_track(cx, y0, y1, net, level)
+    return cx, strap_to_track(cx, y0, y1, net, level)
 
 
 def strap_to_track(cx, y0, y1, net, level, side="up"):
     """Strap a strip spanning y0..y1 to its net's track on side, else on the other side."""
     other = "down" if side == "up" else "up"
-    ty = level[(side, net)] if (side, net) in level else level[(other, net)]
+    key = (side, net) if (side, net) in level else (other, net)
+    ty = level[key]
     if ty > y1:
         strap(cx, y0, ty + 0.16, ty)
     else:
         strap(cx, ty - 0.16, y1, ty)
+    return key
 
 
 def row_width(pattern, l, sd=0.29):
@@ -130,15 +132,18 @@ def row_width(pattern, l, sd=0.29):
     return sum(len(part) * (l + sd) + sd for part in parts) + len(parts) * 1.21 + 0.41
 
 
-def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.29, taps="vss", strips="up"):
+def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.29, taps="vss", strips="up",
+            fit=False, reach=None):
     """One row of vertical fingers sharing diffusion, cut by body taps at "|" and at both ends.
 
     pattern names each finger's device; nets maps a device to (gate, drain, source, gate side).
     first gives, a letter a segment, whether the segment starts on a drain or a source.
     up and down list the track nets above and below, nearest first, and spans gives each
     track's x extent (key "*" for the rest). strips names the side whose track a source or
-    drain strip takes where its net has one on both sides. Returns the row's box and the track
-    heights."""
+    drain strip takes where its net has one on both sides. With fit, a track reaches only its
+    own straps and the span given for its net, which keeps rows of many nets from coupling
+    them all; given reach, the straps' places are added to it and the caller draws the tracks.
+    Returns the row's box and the track heights."""
     pitch = l + sd
     y1 = y0 + w
     x_end = x0 + row_width(pattern, l, sd)
@@ -148,12 +153,16 @@ def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.
     for side, names, edge, sign in (("up", up, y1, 1), ("down", down, y0, -1)):
         for k, net in enumerate(names):
             level[(side, net)] = edge + sign * (0.385 + k * TRACK_PITCH)
-    for (side, net), y in level.items():
-        low, high = spans.get(net, spans["*"])
-        track(net, y, min(low, x0 - 0.5), max(high, x_end + 0.5))
+    if not fit:
+        for (side, net), y in level.items():
+            low, high = spans.get(net, spans["*"])
+            track(net, y, min(low, x0 - 0.5), max(high, x_end + 0.5))
+    own = reach is None
+    reach = {} if own else reach
 
     x = x0
-    tap_column(x, y0, y1, kind, taps, level)
+    cx, key = tap_column(x, y0, y1, kind, taps, level)
+    reach.setdefault(key, []).append(cx)
     for segment, start in zip(pattern.split("|"), first * 8):
         x += 0.81
         n = len(segment)
@@ -173,7 +182,7 @@ def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.
             rect("li", cx - 0.085, y0 + 0.02, cx + 0.085, y1 - 0.02)
             cuts("licon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.17)
             cuts("mcon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.19)
-            strap_to_track(cx, y0, y1, net, level, strips)
+            reach.setdefault(strap_to_track(cx, y0, y1, net, level, strips), []).append(cx)
 
         # gates
         for i, device in enumerate(segment):
@@ -200,27 +209,42 @@ def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.
             cuts("mcon", cx0, lo, cx1, hi, 0.17, 0.19)
             rect("met1", cx0 - 0.06, lo - 0.1, cx1 + 0.06, hi + 0.1)
             ty = level[(side, gate)]
+            reach.setdefault((side, gate), []).append(gc)
             if abs(ty - (lo + hi) / 2) < 0.01:
                 via1(gc, ty)
             else:
                 strap(gc, (lo + hi) / 2, ty + sign * 0.16, ty)
 
         x = x1 + 0.4
-        tap_column(x, y0, y1, kind, taps, level)
+        cx, key = tap_column(x, y0, y1, kind, taps, level)
+        reach.setdefault(key, []).append(cx)
+
+    if fit and own:
+        fitted_tracks(level, reach, spans)
     return (x0, y0, x + 0.41, y1), level
 
 
-def mixed_row(x0, y0, kind, w, parts, nets, up, down, spans, taps="vss", strips="up"):
+def fitted_tracks(level, reach, spans):
+    for (side, net), y in level.items():
+        xs = reach.get((side, net), []) + list(spans.get(net, ()))
+        if xs:
+            track(net, y, min(xs) - 0.3, max(xs) + 0.3)
+
+
+def mixed_row(x0, y0, kind, w, parts, nets, up, down, spans, taps="vss", strips="up", fit=False):
     """Devices of one width and several lengths in one row sharing its tracks.
 
     parts lists (l, pattern, first, sd) as mos_row takes them, placed left to right, each
     between body taps. Returns the row's box and the track heights."""
     x = x0
+    reach = {}
     for l, pattern, first, sd in parts:
         box, level = mos_row(x, y0, kind, w, l, pattern, nets, up, down, spans, first=first, sd=sd, taps=taps,
-                             strips=strips)
+                             strips=strips, fit=fit, reach=reach)
         # implants of neighbouring taps 0.45 um apart
         x = box[2] + 0.7
+    if fit:
+        fitted_tracks(level, reach, spans)
     return (x0, box[1], box[2], box[3]), level
 
 

@@ -3,7 +3,6 @@ import sys
 from devices import TRACK_PITCH, join, label_track, mim, mixed_row, nwell, rect, start, via3, write
 
 GAP = 1.5
-SPAN = {"*": (-0.5, 56.0)}
 
 # set and release latches: (y, a, b) of each NAND
 NANDS = [("arm_set", "ready", "clampb"), ("arm", "arm_set", "armb"), ("armb", "arm", "ready"),
@@ -13,6 +12,10 @@ NANDS = [("arm_set", "ready", "clampb"), ("arm", "arm_set", "armb"), ("armb", "a
 TRUNKS = {"timer": 11.0, "vss": 23.5, "rstb": 28.0, "relb": 38.0,
           "ready": 1.0, "ref": 2.2, "replica": 3.4, "ok": 4.6, "okb": 5.8, "hold": 7.0, "clamp": 8.2,
           "clampb": 9.4, "arm_set": 13.0, "arm": 14.2, "armb": 15.4, "rel_set": 16.6, "vdd": 18.0}
+
+
+# each track reaches its trunk; vbias's reaches its label
+SPAN = {net: (x - 0.5, x + 0.5) for net, x in TRUNKS.items()} | {"vbias": (0.5, 1.5)}
 
 
 def extent(names):
@@ -84,7 +87,7 @@ def main(path):
     for kind, w, parts, nets, up, down in rows:
         y0 = bottom + extent(down)
         box, _ = mixed_row(0.0, y0, kind, w, parts, nets, up, down, SPAN, taps="vss" if kind == "n" else "vdd",
-                           strips="down" if kind == "n" else "up")
+                           strips="down" if kind == "n" else "up", fit=True)
         boxes[kind].append(box)
         bottom = y0 + w + extent(up) + GAP
     nwell(boxes["p"])

@@ -6,7 +6,11 @@ GAP = 1.5
 # short gates, their contacts a pitch apart
 L = 0.15
 SD = 0.45
-SPAN = {"*": (-0.5, 16.0)}
+
+
+TRUNKS = {net: 1.0 + 1.2 * i for i, net in enumerate(
+    ["vss", "qb", "q", "o1", "b1", "o2", "b2", "state", "stateb", "out", "outb", "vdd"])}
+SPAN = {net: (x - 0.5, x + 0.5) for net, x in TRUNKS.items()}
 
 
 def extent(names):
@@ -19,7 +23,8 @@ def stack(rows):
     bottom = 0.0
     for kind, w, parts, nets, up, down in rows:
         y0 = bottom + extent(down)
-        box, _ = mixed_row(0.0, y0, kind, w, parts, nets, up, down, SPAN, taps="vss" if kind == "n" else "vdd")
+        box, _ = mixed_row(0.0, y0, kind, w, parts, nets, up, down, SPAN, taps="vss" if kind == "n" else "vdd",
+                           fit=True)
         boxes[kind].append(box)
         bottom = y0 + w + extent(up) + GAP
     return boxes
@@ -55,14 +60,11 @@ def main(path):
     nwell(boxes["p"])
 
     # one trunk a net, over the rows
-    nets = ["vss", "qb", "q", "o1", "b1", "o2", "b2", "state", "stateb", "out", "outb", "vdd"]
-    for i, net in enumerate(nets):
-        join(net, 1.0 + 1.2 * i)
+    for net, x in TRUNKS.items():
+        join(net, x)
 
-    # ports
-    for i, net in enumerate(nets):
-        if net in ("vdd", "vss", "q", "qb", "out", "outb", "state", "stateb"):
-            label_track(net, 1.0 + 1.2 * i)
+    for net in ("vdd", "vss", "q", "qb", "out", "outb", "state", "stateb"):
+        label_track(net, TRUNKS[net])
     write(path)
 
 
