@@ -20,9 +20,4 @@ xrlb bp vss vss sky130_fd_pr__res_high_po w=0.5 l=345
 * could reach a/b through the pair's gate-drain capacitance
 xca ap vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xcb bp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-
-* wire load (estimate)
-cw_tail tail vss 10f
-cw_ap ap vss 5f
-cw_bp bp vss 5f
 .ends preamp
