@@ -61,7 +61,7 @@ mismatch: extract
 # The drawn blocks, each by its own gdstk script (GDS is built, never committed), and their
 # plots for the datasheet.
 .PHONY: layout extract layout-plots
-DRAWN := core state por
+DRAWN := core state por preamp
 layout:
 	@mkdir -p build/gds
 	@for block in $(DRAWN); do echo "layout/$$block.py"; $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
@@ -71,7 +71,7 @@ layout:
 extract: layout
 	signoff extract -D core_netlist= signoff/core.toml core
 	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
-	signoff extract signoff/core.toml state por
+	signoff extract signoff/core.toml state por preamp
 
 # one PNG a drawn block in doc/plots/
 layout-plots: layout
