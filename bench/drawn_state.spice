@@ -14,7 +14,7 @@ coutb outb 0 1p
 cst state 0 5f
 cstb stateb 0 5f
 
-.save out outb q vdd
+.save out outb q qb state stateb vdd
 .tran 0.05n 420n
 
 .control
@@ -25,9 +25,11 @@ let v90 = v(vdd)[0] * 0.9
 meas tran trise trig v(out) val=$&v10 rise=2 targ v(out) val=$&v90 rise=2 > /dev/null
 meas tran tfall trig v(out) val=$&v90 fall=2 targ v(out) val=$&v10 fall=2 > /dev/null
 meas tran tdelay trig v(q) val=$&v50 rise=2 targ v(out) val=$&v50 rise=2 > /dev/null
+meas tran tsteer trig v(qb) val=$&v50 fall=2 targ v(state) val=$&v50 rise=2 > /dev/null
+meas tran tsteerb trig v(q) val=$&v50 rise=2 targ v(stateb) val=$&v50 fall=2 > /dev/null
 let r = trise * 1e9
 let f = tfall * 1e9
-let d = tdelay * 1e9
+let d = max(tdelay, max(tsteer, tsteerb)) * 1e9
 echo "rise_ns = $&r"
 echo "fall_ns = $&f"
 echo "delay_ns = $&d"

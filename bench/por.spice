@@ -27,7 +27,7 @@ rith ith 0 30k
 
 * the ramp time as a node voltage, for the .control block
 vtr ptr 0 {tramp}
-.save i(vmb) i(vmp) v(ptr) v(vdd) v(rstb)
+.save i(vmb) i(vmp) v(ptr) v(vdd) v(rstb) v(xp.ok) v(xp.ready)
 * gear: the trapezoidal rule leaves a ringing displacement current in the supply meters; the
 * chain's tolerances: with the defaults the synchroniser flip-flop lost its state at fast_hot on
 * the 1 ms ramp
@@ -73,7 +73,14 @@ let win = time ge (tend - 20u)
 let q = integ(ip * win)
 let idd = q[n-1] / 20u * 1e6
 
+* the timer, from ok to ready
+let vh = vd[n-1] / 2
+meas tran tok when v(xp.ok)=$&vh rise=1 > /dev/null
+meas tran tready when v(xp.ready)=$&vh rise=1 > /dev/null
+let timer = (tready - tok) * 1e6
+
 echo "release_us = $&release"
+echo "timer_us = $&timer"
 echo "vdd_release_v = $&vrel"
 echo "low_ok = $&low"
 echo "held_ok = $&held"

@@ -430,6 +430,35 @@ its last bench changes, with each process's CPU read from /proc, and scratch cop
     fails (tests/test_chain.py). The post then read test_trip -0.324 mT from that table, and
     `make crossings` on a clean clone of commit e491970 ends SIGNOFF PASS with the same figure.
 
+## Drawn blocks
+
+The blocks after the core are drawn by one gdstk script each on layout/devices.py and judged in
+signoff/core.toml. Figures are from `signoff sim` and `signoff run --only drc,lvs` on the work
+tree of the commit that drew the block, unless an entry says otherwise.
+
+56. **por's tracks coupled its latches to clamp.** The first drawing of por ran every track over
+    its row's whole width, as the core's rows do, so 20 nets lay side by side for up to 56 um:
+    arm to armb 20 fF and arm to clamp 8.4 fF. With por's layout in the chain, steps at typical
+    took 7727 time points against 7108 with its schematic. Fix: fitted tracks (mos_row's fit),
+    each reaching only its own straps and its trunk. arm to clamp is now 1.6 fF, and steps takes
+    7096 points.
+
+57. **por's first drawing failed DRC in four places.** Body taps of two device groups in one row
+    stood 0.3 um apart, which left their implants 0.05 um apart (0.38 um asked); metal3 of the
+    trunks came within 1.34 um of the timer capacitor; drain straps of 0.5 um devices took the
+    gate side where their net had a track on both sides and came within 0.12 um of a gate
+    contact; and a 16 um PMOS pair stood 17 um from its tap (LU.3). Fix: groups 0.7 um apart,
+    trunks ended 1.7 um above the capacitors with a metal4 tab, a strip side chosen per row, and
+    a tap between the long devices.
+
+58. **preamp's pair rows and tail.** The 56 um pair rows had taps only at their ends, 42 fingers
+    more than 15 um from an n-tap (LU.3): a tail tap now cuts each row in the middle, with
+    dummies at each half's ends. The output trunks came 0.6 um from the capacitors' bottom
+    plates (1.2 um asked): they now end 1.6 um away and a metal4 strap reaches the plate. The
+    tail first drawn as four 10 um fingers ran 6.8 % more current than bias_cgm's single 40 um
+    unit that it copies, and the extracted gain read 8.92 against 8.25: it is one 40 um finger
+    now (8.42, the rest from the load segments' heads).
+
 ## Open limits and attempts
 
 Attempts are counted from the first whole run that missed the limit (the first `signoff run`
