@@ -63,12 +63,14 @@ mismatch: extract
 layout:
 	@mkdir -p build/gds
 	$(PYTHON) layout/core.py build/gds/core.gds
+	$(PYTHON) layout/latch.py build/gds/latch.gds
 
 # Magic's extraction (signoff extract) with its parallel fingers merged: the netlist that both
 # configurations simulate
 extract: layout
 	signoff extract -D core_netlist= signoff/core.toml core
 	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
+	signoff extract signoff/core.toml latch
 
 core-plot: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/plots/core.png

@@ -129,6 +129,55 @@ def row_width(pattern, l, sd=0.29):
     return sum(len(part) * (l + sd) + sd for part in parts) + len(parts) * 1.21 + 0.41
 
 
+def diffusion_strip(cx, y0, y1, net, level):
+    """Source or drain strip of a row, strapped to its net's track."""
+    rect("li", cx - 0.085, y0 + 0.02, cx + 0.085, y1 - 0.02)
+    cuts("licon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.17)
+    cuts("mcon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.19)
+    strap_to_track(cx, y0, y1, net, level)
+
+
+def gate_contact(gx0, l, pitch, y0, y1, gate, side, level):
+    """Gate finger over the diffusion y0..y1, contacted beyond the side edge and strapped to its track."""
+    gx1 = gx0 + l
+    gc = (gx0 + gx1) / 2
+    sign = 1 if side == "up" else -1
+    edge = y1 if side == "up" else y0
+    far = y0 - 0.13 if side == "up" else y1 + 0.13
+    lo, hi = sorted((edge + sign * 0.3, edge + sign * 0.47))
+    rect("poly", gx0, far, gx1, edge + sign * 0.2)
+    if l >= 0.6:
+        cx0, cx1 = gx0 + 0.25, gx1 - 0.25
+        rect("poly", gx0, edge, gx1, edge + sign * 0.55)
+        rect("npc", cx0 - 0.1, edge + sign * 0.2, cx1 + 0.1, edge + sign * 0.57)
+    else:
+        # npc of neighbouring narrow gates must merge, so it is drawn a full pitch wide
+        cx0, cx1 = gc - 0.085, gc + 0.085
+        rect("poly", cx0 - 0.08, edge + sign * 0.2, cx1 + 0.08, edge + sign * 0.55)
+        rect("npc", gc - pitch / 2, edge + sign * 0.2, gc + pitch / 2, edge + sign * 0.57)
+    cuts("licon", cx0, lo, cx1, hi, 0.17, 0.17)
+    rect("li", cx0 - 0.08, lo - 0.02, cx1 + 0.08, hi + 0.02)
+    cuts("mcon", cx0, lo, cx1, hi, 0.17, 0.19)
+    rect("met1", cx0 - 0.06, lo - 0.1, cx1 + 0.06, hi + 0.1)
+    ty = level[(side, gate)]
+    if abs(ty - (lo + hi) / 2) < 0.01:
+        via1(gc, ty)
+    else:
+        strap(gc, (lo + hi) / 2, ty + sign * 0.16, ty)
+
+
+def row_tracks(x0, x_end, y0, y1, up, down, spans):
+    """The tracks above and below a row, nearest first; returns their heights by (side, net)."""
+    level = {}
+    for side, names, edge, sign in (("up", up, y1, 1), ("down", down, y0, -1)):
+        for k, net in enumerate(names):
+            level[(side, net)] = edge + sign * (0.385 + k * TRACK_PITCH)
+    for (side, net), y in level.items():
+        low, high = spans.get(net, spans["*"])
+        track(net, y, min(low, x0 - 0.5), max(high, x_end + 0.5))
+    return level
+
+
 def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.29, taps="vss"):
     """One row of vertical fingers sharing diffusion, cut by body taps at "|" and at both ends.
 
@@ -139,15 +188,7 @@ def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.
     pitch = l + sd
     y1 = y0 + w
     x_end = x0 + row_width(pattern, l, sd)
-
-    # tracks
-    level = {}
-    for side, names, edge, sign in (("up", up, y1, 1), ("down", down, y0, -1)):
-        for k, net in enumerate(names):
-            level[(side, net)] = edge + sign * (0.385 + k * TRACK_PITCH)
-    for (side, net), y in level.items():
-        low, high = spans.get(net, spans["*"])
-        track(net, y, min(low, x0 - 0.5), max(high, x_end + 0.5))
+    level = row_tracks(x0, x_end, y0, y1, up, down, spans)
 
     x = x0
     tap_column(x, y0, y1, kind, taps, level)
@@ -166,45 +207,81 @@ def mos_row(x0, y0, kind, w, l, pattern, nets, up, down, spans, first="D", sd=0.
                 net = nets[segment[j - 1] if j > 0 else segment[0]][1]
             else:
                 net = nets[segment[min(j, n - 1)]][2]
-            cx = x + j * pitch + sd / 2
-            rect("li", cx - 0.085, y0 + 0.02, cx + 0.085, y1 - 0.02)
-            cuts("licon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.17)
-            cuts("mcon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.19)
-            strap_to_track(cx, y0, y1, net, level)
+            diffusion_strip(x + j * pitch + sd / 2, y0, y1, net, level)
 
         # gates
         for i, device in enumerate(segment):
-            gx0 = x + sd + i * pitch
-            gx1 = gx0 + l
-            gc = (gx0 + gx1) / 2
-            gate, side = nets[device][0], nets[device][3]
-            sign = 1 if side == "up" else -1
-            edge = y1 if side == "up" else y0
-            far = y0 - 0.13 if side == "up" else y1 + 0.13
-            lo, hi = sorted((edge + sign * 0.3, edge + sign * 0.47))
-            rect("poly", gx0, far, gx1, edge + sign * 0.2)
-            if l >= 0.6:
-                cx0, cx1 = gx0 + 0.25, gx1 - 0.25
-                rect("poly", gx0, edge, gx1, edge + sign * 0.55)
-                rect("npc", cx0 - 0.1, edge + sign * 0.2, cx1 + 0.1, edge + sign * 0.57)
-            else:
-                # npc of neighbouring narrow gates must merge, so it is drawn a full pitch wide
-                cx0, cx1 = gc - 0.085, gc + 0.085
-                rect("poly", cx0 - 0.08, edge + sign * 0.2, cx1 + 0.08, edge + sign * 0.55)
-                rect("npc", gc - pitch / 2, edge + sign * 0.2, gc + pitch / 2, edge + sign * 0.57)
-            cuts("licon", cx0, lo, cx1, hi, 0.17, 0.17)
-            rect("li", cx0 - 0.08, lo - 0.02, cx1 + 0.08, hi + 0.02)
-            cuts("mcon", cx0, lo, cx1, hi, 0.17, 0.19)
-            rect("met1", cx0 - 0.06, lo - 0.1, cx1 + 0.06, hi + 0.1)
-            ty = level[(side, gate)]
-            if abs(ty - (lo + hi) / 2) < 0.01:
-                via1(gc, ty)
-            else:
-                strap(gc, (lo + hi) / 2, ty + sign * 0.16, ty)
+            gate_contact(x + sd + i * pitch, l, pitch, y0, y1, nets[device][0], nets[device][3], level)
 
         x = x1 + 0.4
         tap_column(x, y0, y1, kind, taps, level)
     return (x0, y0, x + 0.41, y1), level
+
+
+def mos_strips(x0, y0, kind, w, l, gates, strips, up, down, spans, sd=0.29, taps="vss"):
+    """One segment of fingers between two body taps, with the net of every strip given.
+
+    gates lists each finger's (gate net, side) and strips the n + 1 source and drain nets from
+    left to right, so that series stacks share diffusion too; a strip named None is left bare
+    (the inner node of a stack). Tracks as in mos_row; returns the row's box and the track
+    heights."""
+    n = len(gates)
+    assert len(strips) == n + 1, f"{n} fingers need {n + 1} strips"
+    pitch = l + sd
+    y1 = y0 + w
+    x_end = x0 + n * pitch + sd + 1.21 + 0.41
+    level = row_tracks(x0, x_end, y0, y1, up, down, spans)
+
+    tap_column(x0, y0, y1, kind, taps, level)
+    x = x0 + 0.81
+    x1 = x + n * pitch + sd
+    rect("diff", x, y0, x1, y1)
+    rect("psdm" if kind == "p" else "nsdm", x - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    for j, net in enumerate(strips):
+        if net is not None:
+            diffusion_strip(x + j * pitch + sd / 2, y0, y1, net, level)
+    for i, (gate, side) in enumerate(gates):
+        gate_contact(x + sd + i * pitch, l, pitch, y0, y1, gate, side, level)
+    tap_column(x1 + 0.4, y0, y1, kind, taps, level)
+    return (x0, y0, x_end, y1), level
+
+
+def mark():
+    """The shapes and tracks drawn so far, for mirror."""
+    return len(cell.polygons), len(tracks)
+
+
+def mirror(since, swap):
+    """Copy every shape and track drawn since the mark about x = 0, exchanging the nets in swap.
+
+    Labels are not copied."""
+    shapes, count = since
+    for polygon in cell.polygons[shapes:]:
+        cell.add(polygon.copy().mirror((0, 0), (0, 1)))
+    pairs = dict(swap)
+    pairs.update({b: a for a, b in swap.items()})
+    for net, y, x0, x1 in tracks[count:]:
+        tracks.append((pairs.get(net, net), y, -x1, -x0))
+
+
+def swap_tracks(y1, y2, inner, outer):
+    """Cross two nets over at x = 0, between tracks drawn by the caller.
+
+    The net whose track ends at -inner on y1 goes on from +outer on y2 (met3), and the one
+    whose track ends at +inner on y1 goes on from -outer on y2 (met4). outer - inner must be at
+    least 0.64 and |y2 - y1| at least 0.7."""
+    half = 0.15
+    rect("met3", -inner - half, y1, -inner + half, y2)
+    rect("met3", -inner - half, y2 - half, outer, y2 + half)
+    rect("met4", inner - half, y1, inner + half, y2)
+    rect("met4", -outer, y2 - half, inner + half, y2 + half)
+
+    # both nets end in the same via stack, so only the bodies' layers differ
+    for x, y in ((-inner, y1), (outer, y2), (inner, y1), (-outer, y2)):
+        via2(x, y)
+        via3(x, y)
+        rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        rect("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 def res_array(x0, y0, w, l, top, bottom, top_rows, bottom_rows, span, gap=1.0):

@@ -59,21 +59,4 @@ xmoq_p q srqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xmoqb_n qb srq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoqb_p qb srq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load (estimate)
-cw_a a vss 5f
-cw_b b vss 5f
-cw_st strobe vss 3f
-cw_stb stb vss 3f
-cw_tail tail vss 5f
-cw_xa xa vss 3f
-cw_xb xb vss 3f
-cw_oa oa vss 2f
-cw_ob ob vss 2f
-cw_rn rst_n vss 2f
-cw_sn set_n vss 2f
-cw_sq srq vss 2f
-cw_sqb srqb vss 2f
-cw_rstb rstb vss 3f
-cw_q q vss 3f
-cw_qb qb vss 3f
 .ends latch
