@@ -25,6 +25,9 @@ INNER = -3.0
 INNER_END = 0.5
 OUTER_END = 1.2
 
+# the input pair's left half; the right half is its mirror image with a and b exchanged
+PAIR = "AABBBBAA"
+
 SWAP = {"a": "b", "xa": "xb", "oa": "ob", "rst_n": "set_n", "rn": "sn"}
 
 
@@ -76,12 +79,12 @@ def main(path):
     # input pair: eight fingers a side in pairs, ABBA on the left and BAAB on the right, so each
     # device is centred on the axis and the right half is the left half mirrored
     pair = {"A": ("a", "xa", "tail", "up"), "B": ("b", "xb", "tail", "up")}
-    width = row_width("AABBBBAA", 0.5)
+    width = row_width(PAIR, 0.5)
     pair_top = 10.0
     pair_spans = {"a": (X_XA - 0.6, -INNER_END), "b": (X_XA - 0.6, -OUTER_END),
                   "xa": (X_XA - 0.6, -OUTER_END), "xb": (X_XA - 0.6, -INNER_END),
                   "vdd": (X_VDD - 0.6, 0), "tail": (X_XA - 0.6, 0), "*": NEUTRAL}
-    box, level = mos_row(-2.0 - width, pair_top - 10, "p", 10, 0.5, "AABBBBAA", pair, ["a", "b"],
+    box, level = mos_row(-2.0 - width, pair_top - 10, "p", 10, 0.5, PAIR, pair, ["a", "b"],
                          ["xa", "xb", "vdd", "tail"], pair_spans, first="S", taps="vdd")
     pmos_boxes.append(box)
     y_a, y_b = level[("up", "a")], level[("up", "b")]

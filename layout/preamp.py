@@ -17,6 +17,10 @@ X_OUT = 17.52
 SEGMENT = 43.125
 LOADS = "LRRLRLLRLRRLRLLR"
 
+# input pair row: ABBA units of two fingers sharing a drain; a tap in the middle of the row
+# keeps every finger within 15 um of one (LU.3), so each half has its own dummies (X)
+PAIR = "|".join(["X" + "".join(unit * 2 for unit in "ABBAABBAAB") + "X"] * 2)
+
 
 def extent(names):
     return 0.385 + (len(names) - 1) * TRACK_PITCH + 0.3 if names else 0.7
@@ -65,17 +69,13 @@ def main(path):
         via3(sign * X_OUT, c_bottom - 2.0)
     top -= 1.0
 
-    # input pair: ABBA units of two fingers sharing a drain, the lower row the reverse of the
-    # upper; gate tracks swap near and far between the rows
-    # a tap in the middle of each row keeps every finger within 15 um of one (LU.3), so each
-    # half has its own dummies
-    half = "X" + "".join(unit * 2 for unit in "ABBAABBAAB") + "X"
-    fingers = half + "|" + half
+    # input pair: the lower row the reverse of the upper; gate tracks swap near and far
+    # between the rows
     upper = {"A": ("a", "bp", "tail", "up"), "B": ("b", "ap", "tail", "up"), "X": ("tail", "tail", "tail", "down")}
     lower = {"A": ("a", "bp", "tail", "down"), "B": ("b", "ap", "tail", "down"), "X": ("tail", "tail", "tail", "up")}
-    box1, top = centred_row(top, "p", 10, 1, fingers, upper, ["a", "b"], ["ap", "bp", "tail"], first="DD",
+    box1, top = centred_row(top, "p", 10, 1, PAIR, upper, ["a", "b"], ["ap", "bp", "tail"], first="DD",
                             taps="tail")
-    box2, top = centred_row(top, "p", 10, 1, fingers[::-1], lower, ["bp", "ap", "tail"], ["b", "a"], first="DD",
+    box2, top = centred_row(top, "p", 10, 1, PAIR[::-1], lower, ["bp", "ap", "tail"], ["b", "a"], first="DD",
                             taps="tail")
     nwell([box1, box2])
     top -= 1.0
