@@ -66,12 +66,13 @@ layout:
 	@mkdir -p build/gds
 	@for block in $(DRAWN); do echo "layout/$$block.py"; $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
-# Magic's extraction (signoff extract); the core's parallel fingers merged, which is the netlist
-# that both configurations simulate
+# Magic's extraction (signoff extract); the parallel fingers of core, preamp and latch merged,
+# which are the netlists that both configurations simulate
 extract: layout
-	signoff extract -D core_netlist= signoff/core.toml core
-	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
-	signoff extract signoff/core.toml state por preamp latch
+	signoff extract -D core_netlist= -D preamp_netlist= -D latch_netlist= signoff/core.toml core preamp latch
+	@for block in core preamp latch; do \
+	  $(PYTHON) layout/reduce.py build/extracted/$$block.spice build/extracted/$${block}_reduced.spice || exit 1; done
+	signoff extract signoff/core.toml state por
 
 # one PNG a drawn block in doc/plots/
 layout-plots: layout

@@ -15,6 +15,19 @@ class ReduceError(Exception):
     pass
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+
+def number(text):
+    """A SPICE number with its scale suffix (1.5k, 2meg, 3e-6)."""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(text)
+    value = float(match.group(1))
+    return value * SCALE[match.group(2).lower()] if match.group(2) else value
+
+
 def parse_mos(line):
     """(name, drain, gate, source, bulk, model, params) of an extracted MOS line, or None."""
     fields = line.split()
@@ -31,7 +44,7 @@ def parse_mos(line):
         if not sep:
             raise ReduceError(f"unparsed parameter '{field}' in: {line.strip()}")
         try:
-            params[key.lower()] = float(value)
+            params[key.lower()] = number(value)
         except ValueError:
             raise ReduceError(f"parameter '{field}' is not a number in: {line.strip()}")
     for key in ("w", "l") + AREAS:

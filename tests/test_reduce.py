@@ -71,3 +71,24 @@ def test_not_a_netlist_fails(tmp_path):
     text.write_text("hello\n")
     run = subprocess.run([sys.executable, SCRIPT, str(text), str(tmp_path / "o")], capture_output=True, text=True)
     assert run.returncode != 0
+
+
+def test_scale_suffixes_read():
+    assert reduce.number("1.15074k") == pytest.approx(1150.74)
+    assert reduce.number("2meg") == pytest.approx(2e6)
+    assert reduce.number("3.5u") == pytest.approx(3.5e-6)
+    assert reduce.number("-4e-3") == pytest.approx(-0.004)
+    with pytest.raises(ValueError):
+        reduce.number("1.2x")
+    with pytest.raises(ValueError):
+        reduce.number("k")
+
+
+def test_fingers_with_suffixed_perimeters_merge():
+    lines = ["X1 d g s b sky130_fd_pr__pfet_01v8 ad=1 pd=1.2k as=1 ps=1 w=10 l=1\n",
+             "X2 s g d b sky130_fd_pr__pfet_01v8 ad=2 pd=1 as=1 ps=0.3k w=10 l=1\n"]
+    params = dict(p.split("=") for p in devices(reduce.reduce(lines))[0][6:])
+    assert float(params["pd"]) == pytest.approx(1500)
+    assert float(params["ps"]) == pytest.approx(2)
+    assert float(params["ad"]) == pytest.approx(2)
+    assert float(params["as"]) == pytest.approx(3)
