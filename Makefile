@@ -63,12 +63,15 @@ mismatch: extract
 layout:
 	@mkdir -p build/gds
 	$(PYTHON) layout/core.py build/gds/core.gds
+	$(PYTHON) layout/tdac.py build/gds/tdac.gds
 
 # Magic's extraction (signoff extract) with its parallel fingers merged: the netlist that both
 # configurations simulate
 extract: layout
 	signoff extract -D core_netlist= signoff/core.toml core
 	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
+	signoff extract -D tdac_netlist= signoff/core.toml tdac
+	$(PYTHON) layout/reduce.py --units build/extracted/tdac.spice build/extracted/tdac_reduced.spice
 
 core-plot: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/plots/core.png

@@ -86,9 +86,9 @@ def track(net, y, x0, x1):
     tracks.append((net, y, min(x0, x1), max(x0, x1)))
 
 
-def trunk(net, x, y0, y1):
+def trunk(net, x, y0, y1, width=TRUNK):
     """Vertical met3 wire joined to every track of its net that it crosses."""
-    rect("met3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
+    rect("met3", x - width / 2, y0, x + width / 2, y1)
     low, high = sorted((y0, y1))
     for name, y, x0, x1 in tracks:
         if name == net and low + 0.2 <= y <= high - 0.2 and x0 + 0.2 <= x <= x1 - 0.2:
@@ -281,3 +281,179 @@ def join(net, x, top=None, bottom=None):
 def label_track(net, x, layer="met2"):
     y = next(y for name, y, x0, x1 in tracks if name == net and x0 <= x <= x1)
     label(net, layer, x, y)
+
+
+# rows of fingers with named strips, and the channels of tracks between rows
+
+PAD = 0.385
+
+
+def fingers(x0, y0, kind, segments, taps, sd=0.29, draw=True):
+    """Vertical fingers on runs of diffusion bottom-aligned at y0, with a body tap before, between
+    and after the runs.
+
+    A segment is (w, items), its items alternating strips and gates from left to right. A strip
+    is (net, side) and a gate (net, l, side) or (net, l, side, offset), where side ("up", "down"
+    or None) names the channel that the strap reaches and offset moves a wide gate's strap from
+    its centre. A net may be a pair (net, key) whose key names its own track. taps is (net, side).
+    Returns the box and the pins, each a dict: net, key, x of the strap, lo and hi of the metal1
+    that it and its gate pad take in the channel, side, y where the strap starts, pad (a gate)."""
+    pins = []
+
+    def pin(net, x, lo, hi, side, y, pad):
+        if side is not None:
+            name, key = (net, net) if isinstance(net, str) else (net[0], net)
+            pins.append(dict(net=name, key=key, x=snap(x), lo=lo, hi=hi, side=side, y=y, pad=pad))
+
+    def tap(x, height):
+        y1 = y0 + height
+        if draw:
+            rect("tap", x, y0, x + 0.41, y1)
+            rect("nsdm" if kind == "p" else "psdm", x - 0.125, y0 - 0.125, x + 0.535, y1 + 0.125)
+            rect("li", x + 0.12, y0 + 0.04, x + 0.29, y1 - 0.04)
+            cuts("licon", x + 0.12, y0 + 0.12, x + 0.29, y1 - 0.12, 0.17, 0.17)
+            cuts("mcon", x + 0.12, y0 + 0.12, x + 0.29, y1 - 0.12, 0.17, 0.19)
+        cx = x + 0.205
+        pin(taps[0], cx, cx - 0.145, cx + 0.145, taps[1], y0 if taps[1] == "up" else y1, False)
+
+    widths = [w for w, _ in segments]
+    x = x0
+    tap(x, widths[0])
+    for k, (w, items) in enumerate(segments):
+        x += 0.81
+        y1 = y0 + w
+        cursor = x
+        for item in items:
+            if len(item) == 2:
+                net, side = item
+                cx = cursor + sd / 2
+                if draw:
+                    rect("li", cx - 0.085, y0 + 0.02, cx + 0.085, y1 - 0.02)
+                    cuts("licon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.17)
+                    if side is not None:
+                        cuts("mcon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.19)
+                pin(net, cx, cx - 0.145, cx + 0.145, side, y0 if side == "up" else y1, False)
+                cursor += sd
+                continue
+            net, l, side = item[:3]
+            offset = item[3] if len(item) > 3 else 0.0
+            gx0, gx1 = cursor, cursor + l
+            gc = (gx0 + gx1) / 2
+            sign = 1 if side == "up" else -1
+            edge = y1 if side == "up" else y0
+            far = y0 - 0.13 if side == "up" else y1 + 0.13
+            lo, hi = sorted((edge + sign * 0.3, edge + sign * 0.47))
+            if l >= 0.6:
+                cx0, cx1 = gx0 + 0.25, gx1 - 0.25
+            else:
+                cx0, cx1 = gc - 0.085, gc + 0.085
+            if draw:
+                rect("poly", gx0, far, gx1, edge + sign * 0.2)
+                if l >= 0.6:
+                    rect("poly", gx0, edge, gx1, edge + sign * 0.55)
+                    rect("npc", cx0 - 0.1, edge + sign * 0.2, cx1 + 0.1, edge + sign * 0.57)
+                else:
+                    rect("poly", cx0 - 0.08, edge + sign * 0.2, cx1 + 0.08, edge + sign * 0.55)
+                    rect("npc", gc - (l + sd) / 2, edge + sign * 0.2, gc + (l + sd) / 2, edge + sign * 0.57)
+                cuts("licon", cx0, lo, cx1, hi, 0.17, 0.17)
+                rect("li", cx0 - 0.08, lo - 0.02, cx1 + 0.08, hi + 0.02)
+                cuts("mcon", cx0, lo, cx1, hi, 0.17, 0.19)
+                rect("met1", cx0 - 0.06, lo - 0.1, cx1 + 0.06, hi + 0.1)
+            assert abs(offset) <= max(0.0, (cx1 - cx0) / 2 - 0.09), f"strap offset {offset} off the gate of {net}"
+            pin(net, gc + offset, cx0 - 0.06, cx1 + 0.06, side, (lo + hi) / 2, True)
+            cursor += l
+        if draw:
+            rect("diff", x, y0, cursor, y1)
+            rect("psdm" if kind == "p" else "nsdm", x - 0.125, y0 - 0.125, cursor + 0.125, y1 + 0.125)
+        x = cursor + 0.4
+        tap(x, max(widths[k:k + 2]))
+    return (x0, y0, x + 0.41, y0 + max(widths)), pins
+
+
+def pack(below, above, reach=None):
+    """Track levels, counted from the lower edge, for a channel between two rows: the straps of
+    the pins below rise to their tracks and those of the pins above drop to theirs.
+
+    Tracks that overlap take different levels. Where a strap from below and one from above share
+    an x, the lower one must end first, and no strap may reach the gate pads of the other row,
+    which sit on the lowest and the highest level. reach gives each key more x that its track
+    must span (the trunks that join it). Returns ({key: level}, number of levels, spans)."""
+    reach = reach or {}
+    xs = {}
+    for p in below + above:
+        xs.setdefault(p["key"], []).append(p["x"])
+    for key, extra in reach.items():
+        if key in xs or extra:
+            xs.setdefault(key, []).extend(extra)
+    spans = {}
+    for key, values in xs.items():
+        if len(values) < 2:
+            raise ValueError(f"track {key} would join nothing")
+        spans[key] = (snap(min(values) - 0.4), snap(max(values) + 0.4))
+
+    def near(a_lo, a_hi, b_lo, b_hi):
+        return a_lo < b_hi + 0.14 and b_lo < a_hi + 0.14
+
+    after = {key: set() for key in spans}
+    above_level_zero = set()
+    below_top = set()
+    pads_meet = False
+    for b in below:
+        for a in above:
+            if b["net"] == a["net"]:
+                continue
+            if near(b["x"] - 0.145, b["x"] + 0.145, a["x"] - 0.145, a["x"] + 0.145):
+                after[a["key"]].add(b["key"])
+            if a["pad"] and near(b["x"] - 0.145, b["x"] + 0.145, a["lo"], a["hi"]):
+                below_top.add(b["key"])
+            if b["pad"] and near(a["x"] - 0.145, a["x"] + 0.145, b["lo"], b["hi"]):
+                above_level_zero.add(a["key"])
+            if a["pad"] and b["pad"] and near(a["lo"], a["hi"], b["lo"], b["hi"]):
+                pads_meet = True
+
+    level, taken = {}, []
+    waiting = dict(after)
+    while waiting:
+        ready = [key for key, before in waiting.items() if not before - set(level)]
+        if not ready:
+            raise ValueError(f"straps cross in a cycle among {sorted(map(str, waiting))}")
+        key = min(ready, key=lambda k: (spans[k][0], str(k)))
+        del waiting[key]
+        lowest = max([level[k] + 1 for k in after[key]] + [1 if key in above_level_zero else 0])
+        n = lowest
+        while any(t == n and near(*spans[key], *spans[k]) for k, t in level.items()):
+            n += 1
+        level[key] = n
+    count = max(level.values()) + 1 if level else 0
+    if any(level[k] == count - 1 for k in below_top) or (pads_meet and count < 2):
+        count += 1
+    return level, count, spans
+
+
+def channel_height(count):
+    return 2 * PAD + max(count - 1, 0) * TRACK_PITCH
+
+
+def route(plan, base, below, above):
+    """Draws the tracks of a packed channel whose lowest level sits PAD above base, and the
+    straps of its pins."""
+    level, count, spans = plan
+    for key, n in level.items():
+        net = key if isinstance(key, str) else key[0]
+        track(net, base + PAD + n * TRACK_PITCH, *spans[key])
+    drawn = {}
+    for p in sorted(below + above, key=lambda p: p["x"]):
+        y = base + PAD + level[p["key"]] * TRACK_PITCH
+        # a pin too near another of its own track joins it in metal1 instead of taking its own via
+        shared = [x for x in drawn.get(p["key"], []) if abs(x - p["x"]) < 0.5]
+        if shared:
+            rect("met1", min(shared[-1], p["x"]) - 0.145, y - 0.16, max(shared[-1], p["x"]) + 0.145, y + 0.16)
+        drawn.setdefault(p["key"], []).append(p["x"])
+        via_at = None if shared else y
+        if p["pad"] and abs(p["y"] - y) < 0.01:
+            if via_at is not None:
+                via1(p["x"], y)
+        elif p in below:
+            strap(p["x"], p["y"], y + 0.16, via_at)
+        else:
+            strap(p["x"], y - 0.16, p["y"], via_at)

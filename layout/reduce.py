@@ -2,13 +2,19 @@
 schematic writes them, so the chain simulates 6 amplifier transistors instead of 92 fingers.
 Every other line (resistors, capacitors, wiring capacitance) is copied unchanged.
 
-usage: python3 layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
+With --units, parallel devices are written as one device of m = mult = their count instead,
+with one unit's w, l and junction areas, as the test DAC's schematic writes its unit arrays, so
+each bit keeps the mismatch draw of its units. A lone device is copied unchanged.
+
+usage: python3 layout/reduce.py [--units] EXTRACTED REDUCED
 """
 import re
 import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 AREAS = ("ad", "as", "pd", "ps")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?$", re.IGNORECASE)
 
 
 class ReduceError(Exception):
@@ -30,19 +36,20 @@ def parse_mos(line):
         key, sep, value = field.partition("=")
         if not sep:
             raise ReduceError(f"unparsed parameter '{field}' in: {line.strip()}")
-        try:
-            params[key.lower()] = float(value)
-        except ValueError:
+        number = NUMBER.match(value)
+        if not number:
             raise ReduceError(f"parameter '{field}' is not a number in: {line.strip()}")
+        params[key.lower()] = float(number.group(1)) * SCALE.get((number.group(2) or "").lower(), 1.0)
     for key in ("w", "l") + AREAS:
         if key not in params:
             raise ReduceError(f"no {key} in: {line.strip()}")
     return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], params
 
 
-def reduce(lines):
+def reduce(lines, units=False):
     """Lines of a netlist with every group of parallel fingers (same gate, bulk, model, l and
-    finger width, drain and source either way round) written as one device."""
+    finger width, drain and source either way round) written as one device: with nf and their
+    summed width, or with units, as m = mult = their count of one unit each."""
     groups, order, out = {}, [], []
     for line in lines:
         mos = parse_mos(line)
@@ -52,7 +59,7 @@ def reduce(lines):
         name, drain, gate, source, bulk, model, params = mos
         key = (tuple(sorted((drain, source))), gate, bulk, model, params["l"], params["w"])
         if key not in groups:
-            groups[key] = {"name": name, "drain": drain, "source": source, "fingers": 0,
+            groups[key] = {"name": name, "drain": drain, "source": source, "fingers": 0, "line": line,
                            **{k: 0.0 for k in AREAS}}
             order.append(key)
             out.append(("mos", key))
@@ -71,6 +78,14 @@ def reduce(lines):
         group = groups[item]
         _, gate, bulk, model, length, width = item
         n = group["fingers"]
+        if units:
+            if n == 1:
+                result.append(group["line"])
+                continue
+            result.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
+                          f"ad={group['ad'] / n:.6g} pd={group['pd'] / n:.6g} as={group['as'] / n:.6g} "
+                          f"ps={group['ps'] / n:.6g} w={width:.6g} l={length:.6g} m={n} mult={n}\n")
+            continue
         result.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
                       f"ad={group['ad']:.6g} pd={group['pd']:.6g} as={group['as']:.6g} "
                       f"ps={group['ps']:.6g} w={width * n:.6g} l={length:.6g} nf={n}\n")
@@ -78,6 +93,9 @@ def reduce(lines):
 
 
 def main(argv):
+    units = "--units" in argv[1:2]
+    if units:
+        argv = argv[:1] + argv[2:]
     if len(argv) != 3:
         raise SystemExit(__doc__.strip().splitlines()[-1])
     with open(argv[1]) as fh:
@@ -86,7 +104,7 @@ def main(argv):
         raise ReduceError(f"{argv[1]}: no .subckt, not an extracted netlist")
     if any(line.startswith("+") for line in lines):
         raise ReduceError(f"{argv[1]}: continuation lines are not read")
-    reduced = reduce(lines)
+    reduced = reduce(lines, units)
     with open(argv[2], "w") as fh:
         fh.writelines(reduced)
     before = sum(1 for line in lines if parse_mos(line))

@@ -5,8 +5,6 @@
 .subckt tdac_inv vdd vss a y
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* wire load (estimate)
-CWY y vss 2f
 .ends tdac_inv
 
 .subckt tdac_nand2 vdd vss a b y
@@ -14,9 +12,6 @@ XMN1 y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps
 XMN2 x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* wire load (estimate)
-CWY y vss 2f
-CWX x vss 1f
 .ends tdac_nand2
 
 * steering of one bit, a = d.ec and b = d.ecb
@@ -37,9 +32,6 @@ XMC o vc s vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m={mu} mult={mu} ad=0.58 as=0.58 
 * ff 120 C (~30 kOhm)
 XSA o sel outa vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSB o selb outb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* wire load (estimate)
-CWS s vss 3f
-CWO o vss 3f
 .ends tdac_pcell
 
 * nmos sink cell of mu units
@@ -50,9 +42,6 @@ XMC o vc s vss sky130_fd_pr__nfet_01v8 w=2 l=2 m={mu} mult={mu} ad=0.58 as=0.58 
 * switches as in the source cell
 XSA o sel outa vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSB o selb outb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* wire load (estimate)
-CWS s vss 3f
-CWO o vss 3f
 .ends tdac_ncell
 
 .subckt tdac vdd vss iref_dac test_en sign ph0 ph0b d5 d4 d3 d2 d1 d0 inp inp_plate inn inn_plate
@@ -142,24 +131,4 @@ XKN2 vdd vss ntop vcn a2 ab2 inn inn_plate tdac_ncell mu=4
 XKN3 vdd vss ntop vcn a3 ab3 inn inn_plate tdac_ncell mu=8
 XKN4 vdd vss ntop vcn a4 ab4 inn inn_plate tdac_ncell mu=16
 XKN5 vdd vss ntop vcn a5 ab5 inn inn_plate tdac_ncell mu=32
-
-* wire load (estimate)
-CW2 pr vss 5f
-CW3 ntop vss 20f
-CW4 ptop vss 20f
-CW5 vcn vss 20f
-CW6 vcp vss 20f
-CW18 vcnr vss 5f
-CW19 vcpr vss 5f
-CW7 ndm vss 3f
-CW8 n4m vss 3f
-CW9 pdm vss 3f
-CW10 cm vss 2f
-CW11 iref_dac vss 10f
-CW12 inp vss 10f
-CW13 inp_plate vss 10f
-CW14 inn vss 10f
-CW15 inn_plate vss 10f
-CW16 ec vss 10f
-CW17 ecb vss 10f
 .ends tdac

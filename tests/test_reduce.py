@@ -1,4 +1,4 @@
-"""Tests of layout/reduce.py, the merge of the extracted core's parallel fingers."""
+"""Tests of layout/reduce.py, the merge of the extracted core's fingers and the test DAC's units."""
 import os
 import subprocess
 import sys
@@ -9,6 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 SCRIPT = os.path.join(ROOT, "layout", "reduce.py")
 CASE = os.path.join(HERE, "cases", "reduce_core.spice")
+UNITS = os.path.join(HERE, "cases", "reduce_units.spice")
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import reduce  # noqa: E402
 
@@ -70,4 +71,54 @@ def test_not_a_netlist_fails(tmp_path):
     text = tmp_path / "text.spice"
     text.write_text("hello\n")
     run = subprocess.run([sys.executable, SCRIPT, str(text), str(tmp_path / "o")], capture_output=True, text=True)
+    assert run.returncode != 0
+
+
+def units(path):
+    with open(path) as fh:
+        return reduce.reduce(fh.readlines(), units=True)
+
+
+def test_units_merge_as_one_unit_times_m_with_drain_and_source_either_way():
+    out = units(UNITS)
+    bit = [d for d in devices(out) if d[1:5] == ["s", "g", "vdd", "vdd"]]
+    assert len(bit) == 1
+    params = dict(p.split("=") for p in bit[0][6:])
+    assert float(params["w"]) == 2 and float(params["l"]) == 20
+    assert params["m"] == "3" and params["mult"] == "3"
+    assert float(params["ad"]) == pytest.approx(0.29)
+    assert float(params["as"]) == pytest.approx((0.58 + 0.58 + 1.16) / 3)
+    assert float(params["ps"]) == pytest.approx((4.58 + 4.58 + 8.58) / 3)
+    assert "nf" not in params
+
+
+def test_units_keep_a_lone_device_and_every_other_line():
+    out = units(UNITS)
+    assert "X3 o sel out vdd sky130_fd_pr__nfet_01v8 ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=1\n" in out
+    assert "Cw0 s o 1.5e-15\n" in out and out[-1].startswith(".ends")
+    dummy = [dict(p.split("=") for p in d[6:]) for d in devices(out) if d[1:5] == ["vdd"] * 4]
+    assert len(dummy) == 1 and dummy[0]["m"] == "2"
+    assert float(dummy[0]["as"]) == pytest.approx(950) and float(dummy[0]["ps"]) == pytest.approx(1150)
+
+
+def test_units_command_writes_file(tmp_path):
+    target = tmp_path / "out.spice"
+    run = subprocess.run([sys.executable, SCRIPT, "--units", UNITS, str(target)], capture_output=True, text=True)
+    assert run.returncode == 0
+    assert "6 MOS fingers written as 3 devices" in run.stdout
+    assert target.read_text().count(" m=3 mult=3") == 1
+
+
+def test_units_garbled_parameter_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    with open(UNITS) as fh:
+        bad.write_text(fh.read().replace("as=0.29", "as=0.2x9"))
+    run = subprocess.run([sys.executable, SCRIPT, "--units", str(bad), str(tmp_path / "o")],
+                         capture_output=True, text=True)
+    assert run.returncode != 0 and "not a number" in run.stderr
+
+
+def test_units_missing_input_fails(tmp_path):
+    run = subprocess.run([sys.executable, SCRIPT, "--units", str(tmp_path / "none.spice"), str(tmp_path / "o")],
+                         capture_output=True, text=True)
     assert run.returncode != 0
