@@ -61,17 +61,20 @@ mismatch: extract
 # The drawn blocks, each by its own gdstk script (GDS is built, never committed), and their
 # plots for the datasheet.
 .PHONY: layout extract layout-plots
-DRAWN := core state por preamp latch
+DRAWN := core state por preamp latch tdac
 layout:
 	@mkdir -p build/gds
 	@for block in $(DRAWN); do echo "layout/$$block.py"; $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
 # Magic's extraction (signoff extract); the parallel fingers of core, preamp and latch merged,
-# which are the netlists that both configurations simulate
+# and the DAC's units merged back per bit, which are the netlists that both configurations
+# simulate
 extract: layout
-	signoff extract -D core_netlist= -D preamp_netlist= -D latch_netlist= signoff/core.toml core preamp latch
+	signoff extract -D core_netlist= -D preamp_netlist= -D latch_netlist= -D tdac_netlist= signoff/core.toml \
+	  core preamp latch tdac
 	@for block in core preamp latch; do \
 	  $(PYTHON) layout/reduce.py build/extracted/$$block.spice build/extracted/$${block}_reduced.spice || exit 1; done
+	$(PYTHON) layout/reduce.py --units build/extracted/tdac.spice build/extracted/tdac_reduced.spice
 	signoff extract signoff/core.toml state por
 
 # one PNG a drawn block in doc/plots/
