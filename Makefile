@@ -68,13 +68,15 @@ layout:
 
 # Magic's extraction (signoff extract); the parallel fingers of core, preamp and latch merged,
 # and the DAC's units merged back per bit, which are the netlists that both configurations
-# simulate
+# simulate. The chain's DAC has its inner couplings grounded (tdac_chain.spice).
 extract: layout
 	signoff extract -D core_netlist= -D preamp_netlist= -D latch_netlist= -D tdac_netlist= signoff/core.toml \
 	  core preamp latch tdac
 	@for block in core preamp latch; do \
 	  $(PYTHON) layout/reduce.py build/extracted/$$block.spice build/extracted/$${block}_reduced.spice || exit 1; done
 	$(PYTHON) layout/reduce.py --units build/extracted/tdac.spice build/extracted/tdac_reduced.spice
+	$(PYTHON) layout/reduce.py --units --ground inp,inn,inp_plate,inn_plate build/extracted/tdac.spice \
+	  build/extracted/tdac_chain.spice
 	signoff extract signoff/core.toml state por
 
 # one PNG a drawn block in doc/plots/

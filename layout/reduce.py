@@ -6,7 +6,12 @@ With --units, parallel devices are written as one device of m = mult = their cou
 with one unit's w, l and junction areas, as the test DAC's schematic writes its unit arrays, so
 each bit keeps the mismatch draw of its units. A lone device is copied unchanged.
 
-usage: python3 layout/reduce.py [--units] EXTRACTED REDUCED
+With --ground KEEP (a comma list of nets), every coupling capacitor that touches none of KEEP
+is moved to ground at both ends, and each net's capacitance to ground becomes one capacitor:
+the chain's netlist of the test DAC, whose 1,500 couplings between its own nets made the
+solver's matrix dense. Couplings to the nets in KEEP stay.
+
+usage: python3 layout/reduce.py [--units] [--ground KEEP] EXTRACTED REDUCED
 """
 import re
 import sys
@@ -100,10 +105,45 @@ def reduce(lines, units=False):
     return result
 
 
+def ground_couplings(lines, keep, ground="vss", rails=("vdd", "vss")):
+    """Lines with every capacitor between two nets that are neither rails nor in keep moved to
+    ground at both ends, and each net's capacitance to ground written as one capacitor."""
+    keep = set(keep) | set(rails)
+    grounded, out = {}, []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Cc" and not fields[0].upper().startswith("X"):
+            if len(fields) != 4:
+                raise ReduceError(f"a capacitor line not read: {line.strip()}")
+            _, a, b, value = fields
+            try:
+                farads = number(value)
+            except ValueError:
+                raise ReduceError(f"capacitance '{value}' is not a number in: {line.strip()}")
+            if a in rails and b in rails:
+                out.append(line)
+                continue
+            if a in rails or b in rails or (a not in keep and b not in keep):
+                for net in (a, b):
+                    if net not in rails:
+                        grounded[net] = grounded.get(net, 0.0) + farads
+                continue
+            out.append(line)
+            continue
+        if line.lower().startswith(".ends"):
+            out.extend(f"Cg{k} {net} {ground} {farads:.6g}\n" for k, net in enumerate(sorted(grounded)))
+        out.append(line)
+    return out
+
+
 def main(argv):
     units = "--units" in argv[1:2]
     if units:
         argv = argv[:1] + argv[2:]
+    keep = None
+    if len(argv) > 2 and argv[1] == "--ground":
+        keep = [net for net in argv[2].split(",") if net]
+        argv = argv[:1] + argv[3:]
     if len(argv) != 3:
         raise SystemExit(__doc__.strip().splitlines()[-1])
     with open(argv[1]) as fh:
@@ -113,6 +153,8 @@ def main(argv):
     if any(line.startswith("+") for line in lines):
         raise ReduceError(f"{argv[1]}: continuation lines are not read")
     reduced = reduce(lines, units)
+    if keep is not None:
+        reduced = ground_couplings(reduced, keep)
     with open(argv[2], "w") as fh:
         fh.writelines(reduced)
     before = sum(1 for line in lines if parse_mos(line))

@@ -143,3 +143,57 @@ def test_units_missing_input_fails(tmp_path):
     run = subprocess.run([sys.executable, SCRIPT, "--units", str(tmp_path / "none.spice"), str(tmp_path / "o")],
                          capture_output=True, text=True)
     assert run.returncode != 0
+
+
+GROUND_CASE = [
+    ".subckt blk vdd vss out a\n",
+    "Cw0 a b 2f\n",
+    "Cw1 a out 3f\n",
+    "Cw2 b vss 1f\n",
+    "Cw3 vdd vss 5f\n",
+    "Cw4 b c 0.5f\n",
+    ".ends blk\n",
+]
+
+
+def capacitors(lines):
+    return {tuple(line.split()[1:3]): reduce.number(line.split()[3]) for line in lines if line[0] == "C"}
+
+
+def test_couplings_between_inner_nets_grounded():
+    caps = capacitors(reduce.ground_couplings(GROUND_CASE, ["out"]))
+    assert caps[("a", "out")] == pytest.approx(3e-15)
+    assert caps[("vdd", "vss")] == pytest.approx(5e-15)
+    assert caps[("a", "vss")] == pytest.approx(2e-15)
+    assert caps[("b", "vss")] == pytest.approx(3.5e-15)
+    assert caps[("c", "vss")] == pytest.approx(0.5e-15)
+    assert ("a", "b") not in caps and ("b", "c") not in caps
+
+
+def test_total_capacitance_of_each_net_kept():
+    for keep in (["out"], []):
+        caps = capacitors(reduce.ground_couplings(GROUND_CASE, keep))
+        total_b = sum(c for nets, c in caps.items() if "b" in nets)
+        assert total_b == pytest.approx(3.5e-15)
+
+
+def test_kept_net_keeps_its_coupling_either_order():
+    lines = [".subckt blk vss out a\n", "Cw0 out a 3f\n", "Cw1 a out 1f\n", ".ends blk\n"]
+    caps = capacitors(reduce.ground_couplings(lines, ["out"]))
+    assert caps[("out", "a")] == pytest.approx(3e-15)
+    assert caps[("a", "out")] == pytest.approx(1e-15)
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(reduce.ReduceError):
+        reduce.ground_couplings([".subckt blk vss a\n", "Cw0 a b 2x\n", ".ends blk\n"], [])
+    with pytest.raises(reduce.ReduceError):
+        reduce.ground_couplings([".subckt blk vss a\n", "Cw0 a b\n", ".ends blk\n"], [])
+
+
+def test_ground_option_writes_file(tmp_path):
+    src = tmp_path / "blk.spice"
+    src.write_text("".join(GROUND_CASE))
+    dst = tmp_path / "blk_chain.spice"
+    subprocess.run([sys.executable, SCRIPT, "--ground", "out", str(src), str(dst)], check=True)
+    assert ("a", "b") not in capacitors(dst.read_text().splitlines(True))
