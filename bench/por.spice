@@ -12,8 +12,8 @@ xb vddb 0 vbn vbp bias_cgm
 xa vdda 0 inp inn vbp clamp vdda 0 ith op on ca cb core
 xp vddp 0 vbp clamp rstb por
 
-* a few small gates on rstb
-cl rstb 0 10f
+* the latch's rstb: six gates and 28 fF of its wiring
+cl rstb 0 50f
 
 * clamp as clkgen makes it from the fixture's clock: high from 0.15 us + k x 10 us for 4.8 us
 vck ck 0 pulse(0 1 0.15u 2n 2n 4.8u 10u)

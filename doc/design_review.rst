@@ -30,7 +30,17 @@ testmode with the entry wait mutated to 12 and to 1 periods (rebuilt through the
 cosim), a lockstep comparison of seq.sv and the gate netlist in Icarus, the cocotb bench on the
 gate netlist with a mutated bit, replays of testmode tables through bench/post/chain.py, and a
 scratch power-up deck of the DAC at the three corners and three crossings; it ran no whole
-``signoff run``, no mismatch sample and testmode at no crossing.
+``signoff run``, no mismatch sample and testmode at no crossing. The review of the drawn state,
+por and preamp (W1-W7) read layout/state.py, layout/por.py, layout/preamp.py and
+layout/devices.py with their schematics and benches, ran DRC, LVS and the three block benches
+on the extraction and the schematic at the three corners, the chain's trip at slow_cold and
+steps at typical and slow_cold with the three extractions in, one mutated preamp drawing and
+two mutated por schematics; it ran no trip at typical or fast_hot, no testmode and no mismatch
+sample. The review of the drawn latch (L1-L5) read layout/latch.py, the latch's schematic,
+benches, extraction and fault, ran DRC, LVS and the faults, drawn_latch and bench latch at the
+three corners, a decision-time probe, one-sided capacitors added to the extraction, resolve at
+fast_hot, offset and steps over 40 samples at slow_cold with the extracted latch, and a split
+input pair; it ran no trip, testmode, idd, powerup or por with the extracted latch.
 
 A case is blocking where it fails a binding row or lets a check pass a broken circuit, major
 where it leaves a requirement unchecked or takes most of a budget, and minor where it concerns
@@ -463,3 +473,81 @@ fast_hot.
      - minor
      - Removed.
      - The tree.
+   * - W1
+     - The wire-load estimates left the schematics of state, por and preamp while the chain still
+       ran those schematics, so every chain row ran them with no wire load at all. trip at
+       slow_cold read b_op 2.424 mT that way and 2.474 mT with the three extractions.
+     - major
+     - The chain takes the extracted netlists of all six drawn blocks (signoff/shaft_trip.toml).
+     - Run CI-13 (README).
+   * - W2
+     - The extraction raises the preamp's input capacitance by 22 % (724 to 888 fF at typical;
+       24 fF from a's gate to bp's drain, multiplied by the pair's gain), which lowers k, and no
+       row bounded the absolute value.
+     - major
+     - Own row preamp_cin (at most 1 pF) beside preamp_cin_asym; k_budget in signoff/pending
+       keeps the schematic's figures with a note.
+     - Run CI-13, signoff/core.toml.
+   * - W3
+     - A preamp drawing with every A finger in the upper row and every B finger in the lower
+       passed DRC, LVS and preamp_cin_asym (0.87 fF); the centroids stood 16.9 um apart.
+     - major
+     - The pair and load patterns are constants of the scripts, and tests/test_layout_matching.py
+       holds their centroids equal. A script that builds its rows from other strings is not
+       seen.
+     - tests/test_layout_matching.py.
+   * - W4
+     - por_release_drawn could not see the timer: a capacitor cut tenfold released at the same
+       9.154 us, because the release waits for the first clamp rise after 4.95 us anyway.
+     - major
+     - Own row por_timer_drawn (ok to ready, 2.5-10 us).
+     - Run CI-13, signoff/core.toml.
+   * - W5
+     - A release NAND tied to vdd made rstb pulse with every clamp, and por_release_drawn still
+       passed (9.154 us); only held_ok and low_ok saw it, and no row of signoff/core.toml read
+       them.
+     - major
+     - Own rows por_held_drawn and por_low_drawn.
+     - Run CI-13, signoff/core.toml.
+   * - W6
+     - The README and the datasheet still called the core the one drawn leaf.
+     - minor
+     - Rewritten.
+     - The tree.
+   * - W7
+     - state's row read only out's edge; the delay to out and to the steering went unmeasured.
+     - minor
+     - Own row state_delay (latest of out, state and stateb, at most 10 ns).
+     - Run CI-13, signoff/core.toml.
+   * - L1
+     - The latch's wire-load estimates left its schematic while the chain still ran it: bench
+       latch decided in 15.33 ns at slow_cold that way and in 26.69 ns with the drawn latch.
+     - major
+     - As W1: the chain runs the six extracted blocks. resolve at fast_hot (0 wrong, kick
+       0.988 mV), offset over 40 samples (0.586 mV sigma) and steps over 40 samples (0 errors)
+       held on the extracted latch (runs of the review).
+     - Run CI-13 (README).
+   * - L2
+     - No row read the decision time, and the extraction takes more than half of its budget:
+       9.11 / 26.69 / 5.70 ns against 7.2 / 15.4 / 4.5 ns on the schematic (50 ns at slow_cold).
+     - major
+     - Own rows latch_decision (at most 50 ns) and latch_decisions_right on bench latch in
+       signoff/core.toml, with preamp, latch and state extracted.
+     - signoff/core.toml; sim: 9.22 / 26.54 / 5.76 ns.
+   * - L3
+     - A pair drawn AAAAAAAA (all of a on the left) passed DRC, LVS and latch_offset_drawn
+       (0.0082 mV) on the drawing before the pattern became a constant.
+     - minor
+     - tests/test_layout_matching.py fails on that pattern.
+     - tests/test_layout_matching.py.
+   * - L4
+     - latch_offset_drawn had no planted fault, though 1 fF on xa alone moves it by 1.24 mV.
+     - minor
+     - tests/faults/layout_latch_stub.patch leaves a 10 um metal4 stub on xa only; it passes
+       DRC and LVS and fails the row (-1.03 mV at typical).
+     - [[fault]] in signoff/core.toml.
+   * - L5
+     - bench por loaded rstb with 10 fF; the drawn latch gives it 28 fF of wiring and six gates.
+     - minor
+     - 50 fF on rstb; por releases 9.156 / 9.161 / 9.155 us (sim).
+     - Runs of bench por.

@@ -12,9 +12,10 @@ Hall voltage (0.1 mT a code), so a tester finds the trip point with no magnet. T
 that of "A Highly Sensitive CMOS Digital Hall Sensor for Low Magnetic Field Applications"
 (Sensors, 2012), sections 3.1 (switched Hall plate) and 3.2 (signal conditioner).
 
-Every analog block is transistors. The amplifier and the demodulator form one drawn cell, core,
-and every chain row runs on its extracted netlist; the chain meets its locked rows at the three
-corners and at the crossings. A Python model (`model/`) takes its parameters from block
+Every analog block is transistors. The amplifier and the demodulator form one drawn cell, core;
+the preamplifier, the StrongARM latch, the state buffers, the power-on reset and the test DAC are
+drawn too, and every chain row runs on the six extracted netlists. The chain meets its locked
+rows at the three corners. A Python model (`model/`) takes its parameters from block
 simulations at each corner and mismatch sample and holds the sum of the switch points under
 mismatch; bench agree compares its operate point with the chain's. The test-mode sequencer
 (`rtl/seq.sv`) has a cocotb bench around the model, an Icarus reset test and the kit's stock
@@ -46,14 +47,15 @@ One block a file in `spice/` (hand-written subcircuits, a reason beside each dev
 `bench/models/hall_plate.spice` the bench plate: 310 V/AT, 2.5 mV offset, 800 ppm/K, 5 kOhm).
 `bench/post/` holds the project's own measurements (trip points, step errors, test-mode trip,
 decisions against the comparator's input, power-up, DAC linearity), tested in `tests/`.
-`layout/core.py` draws the core with gdstk and `layout/reduce.py` merges the parallel fingers
-of its extraction. `sizing/gmid.py` sweeps gm/ID tables from the kit. `doc/` holds the datasheet
+`layout/` holds one gdstk script a drawn block (`core.py`, `preamp.py`, `latch.py`, `state.py`,
+`por.py`, `tdac.py`) on the device functions of `devices.py`, and `reduce.py`, which merges the
+parallel fingers of the extractions. `sizing/gmid.py` sweeps gm/ID tables from the kit. `doc/` holds the datasheet
 (`doc/datasheet.md`, the design, its blocks, testbenches, test mode and model), the design notes
 (`doc/design-notes.md`, failures met with cause and fix) and the review table
 (`doc/design_review.rst`).
 
 Ports follow the plan's table but for these choices. ina and demod are folded into core
-(`vdd vss inp inn vbias clamp state stateb ith outp outn a b`), the one leaf that is drawn. bias_plate also gives ith and idac (the
+(`vdd vss inp inn vbias clamp state stateb ith outp outn a b`). bias_plate also gives ith and idac (the
 threshold current and the DAC reference are IREF mirrors made beside the plate current). inject
 is the two R_inj alone (`vss inp_plate inn_plate inp inn`). tdac's four outputs are the four
 injection nodes (`inp inp_plate inn inn_plate`), since the chop steers each current between the
@@ -191,23 +193,23 @@ and model_bsum_mismatch (2 mT) will hold the sum under mismatch. The power-on re
 samples at slow_cold releases 9.157 us after a 1 us ramp in every sample and at 1.345-1.394 V
 on a 1 ms ramp, with low_ok and held_ok 1 throughout.
 
-The benches latch and clkgen have no row, so CI does not run them; by hand on the work tree
-after commit 66660b1 the comparator decides 0.1 mV in 7.2 / 15.4 / 4.5 ns. What is open and why:
+The bench clkgen has no row, so CI does not run it. Bench latch runs in signoff/core.toml on the
+extracted preamp, latch and state (own row latch_decision). What is open and why:
 signoff/pending and doc/design-notes.md; the review table is doc/design_review.rst.
 
 ## The two commands
 
     make sim      # the main job: installs the Python packages (make setup), draws and
-                  # extracts the core, then the whole chain at typical; prints bop_mt
+                  # extracts the six blocks, then the whole chain at typical; prints bop_mt
                   # brp_mt bsum_mt
     bash .ci/run  # the tests: checks the tools, runs make setup (pytest, numpy, gdstk,
                   # matplotlib and cocotb from requirements.txt), then `make test`: pytest of
                   # the measurement code, then `signoff run` of signoff/core.toml and
                   # signoff/shaft_trip.toml; prints its wall and user + system time
 
-`make layout` draws the core (build/gds/core.gds), `make extract` extracts and reduces it
+`make layout` draws the six blocks (build/gds/), `make extract` extracts and reduces them
 (build/extracted/), `make cosim` compiles the sequencer's gate netlist for bench testmode
-(build/cosim/seq.vvp), `make core-plot` redraws doc/plots/core.png, `make crossings` and
+(build/cosim/seq.vvp), `make layout-plots` redraws doc/plots/ of each drawn block, `make crossings` and
 `make mismatch` run the tables above outside CI, `make sizing` writes the gm/ID tables
 (build/sizing/), `make flow` runs the sequencer through the OpenROAD flow (build/flow/), `make
 gates` writes its routed netlist as kit cells (spice/seq_gates.spice), as Verilog
@@ -220,8 +222,9 @@ plots from a finished signoff run (`RUN=` names its folder).
 The project needs the machine's sign-off command `signoff` (with ngspice 45 and the SKY130 kit
 under `$PDK_ROOT`). It runs every bench at the locked corners (typical, slow_cold, fast_hot) and
 mismatch samples and holds each figure to the locked rows in
-`signoff/shaft_trip.limits.toml`, and checks the drawn core (DRC, LVS, extraction, core_bop)
-against `signoff/core.limits.toml` through `signoff/core.toml`. Its last line is the verdict: only `SIGNOFF PASS` is signed
+`signoff/shaft_trip.limits.toml`, and checks the drawn blocks (DRC, LVS, extraction, core_bop
+and one or more own rows a block) against `signoff/core.limits.toml` through
+`signoff/core.toml`. Its last line is the verdict: only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`; CI fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 

@@ -416,8 +416,9 @@ long NMOS against a strong PMOS switch above about 1 V, past the common-mode ris
 comes before regeneration. rstb low forces q = 0 and blocks both NANDs. 100 fF MIM state holders sit
 on the SR latch's nodes srq and srqb (design notes, entry 33). The comparator draws no static
 current apart from the preamplifier's tail. Its input offset is row latch_offset_mismatch, to which
-the preamplifier's pair contributes most. The StrongARM decides 0.1 mV in 7.2 / 15.4 / 4.5 ns (bench
-latch, typical / slow_cold / fast_hot, sim on the work tree after commit 66660b1).
+the preamplifier's pair contributes most. Drawn and extracted, the comparator decides 0.1 mV in
+9.22 / 26.54 / 5.76 ns (own row latch_decision, bench latch in signoff/core.toml, typical /
+slow_cold / fast_hot; 7.2 / 15.4 / 4.5 ns on the schematic).
 
 ### State (state)
 
@@ -504,6 +505,51 @@ Magic also counts the metal4-metal3 overlap inside each MIM as wiring capacitanc
 device (1.888 pF between o1n and o1p, 0.42 pF across C1 and C2, about 4 % of each). The extracted
 amplifier therefore reads about 4 % slow, and its bandwidth budget is judged on the schematic
 figures (review case D2). doc/plots/core.png (under Plots) shows the drawing.
+
+The other five blocks are drawn the same way, one script each on the device functions of
+layout/devices.py, and checked in signoff/core.toml with zero DRC errors in both decks, an LVS
+match and their own rows on the extracted netlist. The table gives each block's size and its
+matching, and the rows below it give the figures of run CI-13 (extracted, typical / slow_cold /
+fast_hot).
+
+| block | size (um) | matching |
+|---|---|---|
+| core | 213 x 489 | as above |
+| preamp | 63 x 132 | input pair ABBA in two rows (the lower the reverse of the upper), cut by a tail tap in the middle with dummies at each half's ends, on its own n-well on tail; loads in 8 segments a side interleaved LRRLRLLR twice between dummies; output capacitors, trunks and a/b wiring mirrored about the axis |
+| latch | 28 x 78 | the StrongARM drawn once and mirrored about its axis with a/b, xa/xb, oa/ob and the set/reset NANDs exchanged; input pair AABBBBAA on the left and its mirror image on the right; the three crossings on the axis end in equal via stacks; the SR latch and its two state holders below, mirrored |
+| state | 15 x 54 | none asked; three buffer chains in rows of one width each |
+| por | 57 x 102 | comparator pair and reference devices in one row, timer capacitor (21 x 21 um) and release latch capacitors below |
+| tdac | 297 x 274 | unit sources (2/20 um with 2/2 cascodes) in a PMOS array of 16 x 10 sites and sinks (2/12 um) in an NMOS array of 12 x 16, each with a ring of dummies; every site is paired with its mirror image through the array's centre and both take the same bit, so each bit of 2 or more units has its centroid at the centre (the two 1-unit bits share the centre pair); the reference units of the same size in the same arrays; logic and switches in rows of their own |
+
+| own row | limit | figure |
+|---|---|---|
+| preamp_cin_asym (fF, a less b at 100 kHz) | -10 .. 10 | -0.105 / -0.085 / -0.125 |
+| preamp_cin (fF) | <= 1000 | 887.8 / 853.2 / 955.1 |
+| latch_offset_drawn (mV at a - b, through 231 kOhm and 1 pF a side) | -0.35 .. 0.35 | 0.0104 / 0.0084 / 0.0094 |
+| state_out_edge (ns, into 1 pF) | <= 3 | 0.75 / 1.11 / 0.61 |
+| state_delay (ns) | <= 10 | 0.95 / 1.44 / 0.71 |
+| por_release_drawn (us after a 1 us ramp) | 2 .. 20 | 9.155 / 9.159 / 9.154 |
+| por_timer_drawn (us, ok to ready) | 2.5 .. 10 | 5.21 / 5.52 / 5.28 |
+| por_held_drawn, por_low_drawn | 1 | 1 / 1 / 1 |
+| tdac_chop (% of the dc injection, code 63) | <= 1 | 0.0002 / 0.0001 / 0.0001 |
+
+The extraction raises the preamplifier's input capacitance from 724 to 888 fF at typical (24 fF
+from a's gate to bp's drain, multiplied by the pair's gain), which lowers k and moves core_bop
+from 2.001 / 2.288 / 1.925 to 2.050 / 2.334 / 1.984 mT. The latch's wiring is far above its old
+estimates (xa 26.5 fF and oa 25.9 fF against 3 and 2 fF), and its decision at slow_cold with
+0.1 mV takes 26.5 ns against 15.4 ns on the schematic (row latch_decision), within the 50 ns
+budget and half of T_d. 1 fF on xa alone moves the latch's offset by 1.45 mV, so the row allows
+about 0.25 fF of imbalance.
+
+Magic writes every finger and every unit as its own device. layout/reduce.py merges the
+fingers of core, preamp and latch into one device with nf, and the DAC's units per bit into
+one device of m = mult = the unit count, as the schematic writes them. On the DAC bench at
+typical the merged netlist reads DNL 0.00027372 and INL 0.00022807 LSB against 0.00027372 and
+0.00022808 on Magic's own (sim, 34 against 138 CPU-s). The chain's DAC (tdac_chain.spice) also
+has every coupling between its own nets moved to ground at both ends, with the couplings to the
+four injection nodes kept, because the 1,353 inner couplings made the whole chain 1.6 times
+slower (design notes, entry 61). The DAC's own row runs on the full netlist. The plots of every
+drawn block are under Plots.
 
 ### Testbenches
 
@@ -953,7 +999,7 @@ LVS.
 ## Plots
 
 `make plots` draws the first four from a finished signoff run of signoff/shaft_trip.toml, and
-`make core-plot` draws the core. Each plot's footnote names its bench, its source and its run.
+`make layout-plots` draws each drawn block. Each plot's footnote names its bench, its source and its run.
 
 ![Hysteresis at typical](plots/hysteresis.png)
 
@@ -976,4 +1022,28 @@ about identity, bench testmode with the sequencer's gate netlist, run CI-12.
 
 ![The drawn core](plots/core.png)
 
-The drawn core (213 x 489 um), `make core-plot`, from build/gds/core.gds as layout/core.py draws it.
+The drawn core (213 x 489 um), `make layout-plots`, from build/gds/core.gds as layout/core.py draws it.
+
+![The drawn preamplifier](plots/preamp.png)
+
+The preamplifier (63 x 132 um): tail and output capacitors at the top, the pair's two rows, the
+interleaved loads. `make layout-plots`, from layout/preamp.py.
+
+![The drawn latch](plots/latch.png)
+
+The StrongARM and SR latch (28 x 78 um), mirrored about x = 0. `make layout-plots`, from
+layout/latch.py.
+
+![The drawn state buffers](plots/state.png)
+
+The state buffers (15 x 54 um). `make layout-plots`, from layout/state.py.
+
+![The drawn power-on reset](plots/por.png)
+
+The power-on reset (57 x 102 um) with its timer and release capacitors below. `make
+layout-plots`, from layout/por.py.
+
+![The drawn test DAC](plots/tdac.png)
+
+The test DAC (297 x 274 um): the PMOS unit array above, logic and reference mirrors in the
+middle, the NMOS unit array below. `make layout-plots`, from layout/tdac.py.

@@ -459,6 +459,33 @@ tree of the commit that drew the block, unless an entry says otherwise.
     unit that it copies, and the extracted gain read 8.92 against 8.25: it is one 40 um finger
     now (8.42, the rest from the load segments' heads).
 
+59. **The latch's first drawing was lopsided.** Track spans that defaulted to the axis ran rn
+    into its mirror image sn (LVS counted 17 nfets against 18); a neutral default span fixed it.
+    Where xa/xb and oa/ob cross on the axis, via stacks stood only on the metal4 net, which left
+    xb 0.07 fF and ob 0.09 fF heavier and read +0.21 mV of offset at typical; both nets now end in
+    the same via stacks (+0.011 mV). The trunks ended 0.5 um from the state holders' capacitors
+    (capm.11 asks 1.34 um) and now end 1.6 um away. 1 fF on xa moves the offset by 1.45 mV, so
+    the row latch_offset_drawn (0.35 mV) allows about 0.25 fF of imbalance.
+
+60. **The DAC's first drawings.** The first extraction had no transistors (the new fingers()
+    drew strips and gates but no diffusion or implant). Logic cells drawn one call each placed
+    the tap they shared twice at two heights (ct.1_b, licon.2, via.1a_b); one call a logic row
+    fixed it. Two straps of one net 0.3 um apart on a track each had a via (m1.2, via.2); a pin
+    within 0.5 um of another on its track now joins it in metal1. Separately drawn rows 0.05 um
+    apart in implant (nsdm.1) are now 1.5 um apart.
+
+61. **The drawn DAC cost 1.6 times the schematic's CPU in the chain.** Its merged netlist has
+    1,555 capacitors, of which 1,353 couple the DAC's own nets; the solver's matrix became dense.
+    dac at typical took 34 CPU-s against 20.7 on the schematic, and steps at slow_cold 62
+    against 39. With every coupling to a rail the same deck took 18.1 s; KLU took 15.9 s but
+    made the whole chain slower (steps at typical 78 s against 34, 8936 time points against
+    7122). Fix: the chain's DAC (tdac_chain.spice, reduce.py --ground) moves every coupling that
+    touches none of the four injection nodes to ground at both ends and lumps each net's
+    capacitance into one capacitor (311 capacitors). The DAC's own row and the DNL comparison
+    run on the full netlist. With the six blocks drawn, steps at typical took 38.2 s against
+    32.6 s on the work tree that had only the core drawn, and 7366 time points against 7135
+    (scratch copies of the configuration, rusage of ngspice).
+
 ## Open limits and attempts
 
 Attempts are counted from the first whole run that missed the limit (the first `signoff run`
