@@ -7,7 +7,7 @@ with one unit's w, l and junction areas, as the test DAC's schematic writes its 
 each bit keeps the mismatch draw of its units. A lone device is copied unchanged.
 
 With --ground KEEP (a comma list of nets), every coupling capacitor that touches none of KEEP
-is moved to ground at both ends, and each net's capacitance to ground becomes one capacitor:
+is moved to ground at both ends, and each net's capacitance to each rail becomes one capacitor:
 the chain's netlist of the test DAC, whose 1,500 couplings between its own nets made the
 solver's matrix dense. Couplings to the nets in KEEP stay.
 
@@ -107,12 +107,12 @@ def reduce(lines, units=False):
 
 def ground_couplings(lines, keep, ground="vss", rails=("vdd", "vss")):
     """Lines with every capacitor between two nets that are neither rails nor in keep moved to
-    ground at both ends, and each net's capacitance to ground written as one capacitor."""
+    ground at both ends, and each net's capacitance to a rail written as one capacitor."""
     keep = set(keep) | set(rails)
-    grounded, out = {}, []
+    lumped, out = {}, []
     for line in lines:
         fields = line.split()
-        if fields and fields[0][0] in "Cc" and not fields[0].upper().startswith("X"):
+        if fields and fields[0][0] in "Cc":
             if len(fields) != 4:
                 raise ReduceError(f"a capacitor line not read: {line.strip()}")
             _, a, b, value = fields
@@ -122,16 +122,17 @@ def ground_couplings(lines, keep, ground="vss", rails=("vdd", "vss")):
                 raise ReduceError(f"capacitance '{value}' is not a number in: {line.strip()}")
             if a in rails and b in rails:
                 out.append(line)
-                continue
-            if a in rails or b in rails or (a not in keep and b not in keep):
+            elif a in rails or b in rails:
+                net, rail = (b, a) if a in rails else (a, b)
+                lumped[(net, rail)] = lumped.get((net, rail), 0.0) + farads
+            elif a not in keep and b not in keep:
                 for net in (a, b):
-                    if net not in rails:
-                        grounded[net] = grounded.get(net, 0.0) + farads
-                continue
-            out.append(line)
+                    lumped[(net, ground)] = lumped.get((net, ground), 0.0) + farads
+            else:
+                out.append(line)
             continue
         if line.lower().startswith(".ends"):
-            out.extend(f"Cg{k} {net} {ground} {farads:.6g}\n" for k, net in enumerate(sorted(grounded)))
+            out.extend(f"Cg{k} {net} {rail} {total:.6g}\n" for k, ((net, rail), total) in enumerate(sorted(lumped.items())))
         out.append(line)
     return out
 

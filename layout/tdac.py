@@ -13,7 +13,9 @@ PORTS = ["vdd", "vss", "iref_dac", "test_en", "sign", "ph0", "ph0b", "d5", "d4",
          "inp", "inp_plate", "inn", "inn_plate"]
 
 
-# unit arrays
+# unit arrays: rows, columns and the two one-unit groups that share the centre pair
+ARRAYS = {"p": (16, 10, ("sp0", "sn0")), "n": (12, 16, ("kp0", "kn0"))}
+
 
 def groups(kind):
     """Each group's middle node, drain node, source gate, cascode gate and unit count."""
@@ -38,7 +40,8 @@ def centroid_map(rows, cols, table, lsb):
     The two one-unit groups share the pair nearest the centre, a dummy pair takes the corners,
     and the rest are dealt in proportion along rows that each start a few columns further on, so
     every group spreads over rows and columns. Of the shifts, the one kept leaves the groups of
-    eight units or more nearest the whole array's second moments, against a bowl-shaped gradient."""
+    eight units or more nearest the whole array's second moments; the smaller groups' second
+    moments are not balanced."""
     centre = ((rows - 1) / 2, (cols - 1) / 2)
     slots = [(r, c) for r in range(rows // 2) for c in range(cols)]
 
@@ -324,8 +327,8 @@ def net_risers(risers, below, above, keys, reach, left, right):
 
 def main(path):
     start("tdac")
-    p_array = unit_array("p", 16, 10, ("sp0", "sn0"))
-    n_array = unit_array("n", 12, 16, ("kp0", "kn0"))
+    p_array = unit_array("p", *ARRAYS["p"])
+    n_array = unit_array("n", *ARRAYS["n"])
     bands = array_bands(p_array)
     logic = range(len(bands), len(bands) + 4)
     bands += logic_bands(p_array["left"])

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 import latch  # noqa: E402
 import preamp  # noqa: E402
+import tdac  # noqa: E402
 
 
 def centroid(rows, device):
@@ -54,3 +55,46 @@ def test_preamp_loads_interleaved():
 def test_latch_pair_common_centroid():
     row = latch.PAIR + mirrored(latch.PAIR, {"A": "B", "B": "A"})
     assert centroid([row], "A") == centroid([row], "B") == ((len(row) - 1) / 2, 0.0)
+
+
+def point_symmetric(grid, rows, cols, lsb):
+    """Names of the groups whose units are not each paired with a unit of the same group through
+    the array's centre; the two one-unit groups must pair with each other."""
+    broken = set()
+    for (r, c), name in grid.items():
+        twin = grid[(rows - 1 - r, cols - 1 - c)]
+        if name in lsb:
+            if twin != (lsb[1] if name == lsb[0] else lsb[0]):
+                broken.add(name)
+        elif twin != name:
+            broken.add(name)
+    return broken
+
+
+def test_point_symmetry_known_answer():
+    good = {(0, 0): "a", (0, 1): "b", (1, 0): "c", (1, 1): "a"}
+    assert point_symmetric(good, 2, 2, ("b", "c")) == set()
+    raster = {(0, 0): "a", (0, 1): "a", (1, 0): "b", (1, 1): "b"}
+    assert point_symmetric(raster, 2, 2, ("x", "y")) == {"a", "b"}
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_tdac_arrays_common_centroid(kind):
+    rows, cols, lsb = tdac.ARRAYS[kind]
+    table = tdac.groups(kind)
+    grid = tdac.centroid_map(rows, cols, table, lsb)
+    assert len(grid) == rows * cols
+    assert point_symmetric(grid, rows, cols, lsb) == set()
+    for name, entry in table.items():
+        assert sum(1 for n in grid.values() if n == name) == entry[4]
+        if entry[4] > 1:
+            assert centroid([[grid[(r, c)] for c in range(cols)] for r in range(rows)], name) == \
+                ((cols - 1) / 2, (rows - 1) / 2)
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_tdac_msb_spread_over_rows(kind):
+    rows, cols, lsb = tdac.ARRAYS[kind]
+    grid = tdac.centroid_map(rows, cols, tdac.groups(kind), lsb)
+    for name in [n for n, e in tdac.groups(kind).items() if e[4] >= 32]:
+        assert {r for (r, _), n in grid.items() if n == name} == set(range(rows))

@@ -152,36 +152,62 @@ GROUND_CASE = [
     "Cw2 b vss 1f\n",
     "Cw3 vdd vss 5f\n",
     "Cw4 b c 0.5f\n",
+    "Cw5 c vdd 4f\n",
     ".ends blk\n",
 ]
 
 
 def capacitors(lines):
-    return {tuple(line.split()[1:3]): reduce.number(line.split()[3]) for line in lines if line[0] == "C"}
+    """Capacitance in fF by (net, net), summed over lines."""
+    caps = {}
+    for line in lines:
+        if line[0] == "C":
+            _, a, b, value = line.split()
+            caps[(a, b)] = caps.get((a, b), 0.0) + reduce.number(value) * 1e15
+    return caps
+
+
+def fF(value):
+    return pytest.approx(value, rel=1e-6, abs=0)
 
 
 def test_couplings_between_inner_nets_grounded():
     caps = capacitors(reduce.ground_couplings(GROUND_CASE, ["out"]))
-    assert caps[("a", "out")] == pytest.approx(3e-15)
-    assert caps[("vdd", "vss")] == pytest.approx(5e-15)
-    assert caps[("a", "vss")] == pytest.approx(2e-15)
-    assert caps[("b", "vss")] == pytest.approx(3.5e-15)
-    assert caps[("c", "vss")] == pytest.approx(0.5e-15)
+    assert caps[("a", "out")] == fF(3)
+    assert caps[("vdd", "vss")] == fF(5)
+    assert caps[("a", "vss")] == fF(2)
+    assert caps[("b", "vss")] == fF(3.5)
+    assert caps[("c", "vss")] == fF(0.5)
     assert ("a", "b") not in caps and ("b", "c") not in caps
+
+
+def test_capacitance_to_vdd_stays_on_vdd():
+    caps = capacitors(reduce.ground_couplings(GROUND_CASE, ["out"]))
+    assert caps[("c", "vdd")] == fF(4)
+    assert caps[("c", "vss")] == fF(0.5)
+
+
+def test_unequal_totals_not_swapped():
+    lines = [".subckt blk vss a b\n", "Cw0 a vss 1f\n", "Cw1 b vss 7f\n", ".ends blk\n"]
+    caps = capacitors(reduce.ground_couplings(lines, []))
+    assert caps[("a", "vss")] == fF(1) and caps[("b", "vss")] == fF(7)
+    lines = [".subckt blk vss a b\n", "Cw0 b vss 7f\n", "Cw1 a vss 1f\n", ".ends blk\n"]
+    caps = capacitors(reduce.ground_couplings(lines, []))
+    assert caps[("a", "vss")] == fF(1) and caps[("b", "vss")] == fF(7)
 
 
 def test_total_capacitance_of_each_net_kept():
     for keep in (["out"], []):
         caps = capacitors(reduce.ground_couplings(GROUND_CASE, keep))
         total_b = sum(c for nets, c in caps.items() if "b" in nets)
-        assert total_b == pytest.approx(3.5e-15)
+        assert total_b == fF(3.5)
 
 
 def test_kept_net_keeps_its_coupling_either_order():
     lines = [".subckt blk vss out a\n", "Cw0 out a 3f\n", "Cw1 a out 1f\n", ".ends blk\n"]
     caps = capacitors(reduce.ground_couplings(lines, ["out"]))
-    assert caps[("out", "a")] == pytest.approx(3e-15)
-    assert caps[("a", "out")] == pytest.approx(1e-15)
+    assert caps[("out", "a")] == fF(3)
+    assert caps[("a", "out")] == fF(1)
 
 
 def test_garbled_capacitor_fails():
@@ -196,4 +222,6 @@ def test_ground_option_writes_file(tmp_path):
     src.write_text("".join(GROUND_CASE))
     dst = tmp_path / "blk_chain.spice"
     subprocess.run([sys.executable, SCRIPT, "--ground", "out", str(src), str(dst)], check=True)
-    assert ("a", "b") not in capacitors(dst.read_text().splitlines(True))
+    caps = capacitors(dst.read_text().splitlines(True))
+    assert ("a", "b") not in caps
+    assert caps[("b", "vss")] == fF(3.5)
