@@ -67,17 +67,20 @@ layout:
 	@for block in $(DRAWN); do echo "layout/$$block.py"; $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
 # Magic's extraction (signoff extract); the parallel fingers of core, preamp and latch merged,
-# and the DAC's units merged back per bit, which are the netlists that both configurations
-# simulate. The chain's DAC has its inner couplings grounded (tdac_chain.spice).
+# and the DAC's units merged back per bit. signoff/core.toml simulates these. The chain takes
+# the core's and, for the other five, *_chain.spice: couplings moved to ground at both ends
+# (the DAC's couplings to its four injection nodes kept), which cost the chain 40 % more CPU.
 extract: layout
 	signoff extract -D core_netlist= -D preamp_netlist= -D latch_netlist= -D tdac_netlist= signoff/core.toml \
 	  core preamp latch tdac
 	@for block in core preamp latch; do \
 	  $(PYTHON) layout/reduce.py build/extracted/$$block.spice build/extracted/$${block}_reduced.spice || exit 1; done
 	$(PYTHON) layout/reduce.py --units build/extracted/tdac.spice build/extracted/tdac_reduced.spice
+	signoff extract signoff/core.toml state por
+	@for block in preamp latch state por; do \
+	  $(PYTHON) layout/reduce.py --ground "" build/extracted/$$block.spice build/extracted/$${block}_chain.spice || exit 1; done
 	$(PYTHON) layout/reduce.py --units --ground inp,inn,inp_plate,inn_plate build/extracted/tdac.spice \
 	  build/extracted/tdac_chain.spice
-	signoff extract signoff/core.toml state por
 
 # one PNG a drawn block in doc/plots/
 layout-plots: layout

@@ -481,10 +481,25 @@ tree of the commit that drew the block, unless an entry says otherwise.
     made the whole chain slower (steps at typical 78 s against 34, 8936 time points against
     7122). Fix: the chain's DAC (tdac_chain.spice, reduce.py --ground) moves every coupling that
     touches none of the four injection nodes to ground at both ends and lumps each net's
-    capacitance into one capacitor (311 capacitors). The DAC's own row and the DNL comparison
-    run on the full netlist. With the six blocks drawn, steps at typical took 38.2 s against
-    32.6 s on the work tree that had only the core drawn, and 7366 time points against 7135
-    (scratch copies of the configuration, rusage of ngspice).
+    capacitance into one capacitor. The DAC's own row and the DNL comparison run on the full
+    netlist. The first version of that option wrote the last capacitor it had read for every
+    grounded net (70 fF on each, where ptop has 2.25 pF) and moved capacitance to vdd onto vss;
+    its tests compared femtofarads with pytest's default absolute tolerance of 1e-12 and passed
+    (review cases A1, A2, A5). Run CI-13 ran on that netlist.
+
+62. **Couplings, not devices, made the drawn chain slow.** Run CI-13 (a clean clone of commit
+    056e079, the machine shared with a review's simulations) took 169 CPU-minutes: steps 36,
+    trip 26 and dac 15 against 23.7, 19.7 and 10.8 in run CI-12. ngspice's rusage of steps at
+    typical (scratch configurations, three runs at a time): 29.5 s with only the core drawn,
+    41.3 s with the six blocks and every coupling but the DAC's inner ones, 35.6 s with every
+    coupling of every block moved to ground (each net's capacitance to each rail kept), and
+    7135, 7372 and 7113 time points. With bypass on, an idle MOS costs little and every
+    capacitor is loaded at every iteration. Fix: the chain takes the full netlist of the core
+    only, and *_chain.spice for the other five, with their couplings moved to ground (the DAC's
+    couplings to its injection nodes kept); the blocks' own rows in signoff/core.toml run on the
+    full netlists. The chain then loses the Miller share of the preamplifier's input
+    capacitance (a to bp, 24 fF) and the couplings inside the latch. bench dac also takes KLU,
+    18 % faster with the same DNL and INL to 1e-8 LSB.
 
 ## Open limits and attempts
 
