@@ -40,7 +40,11 @@ sample. The review of the drawn latch (L1-L5) read layout/latch.py, the latch's 
 benches, extraction and fault, ran DRC, LVS and the faults, drawn_latch and bench latch at the
 three corners, a decision-time probe, one-sided capacitors added to the extraction, resolve at
 fast_hot, offset and steps over 40 samples at slow_cold with the extracted latch, and a split
-input pair; it ran no trip, testmode, idd, powerup or por with the extracted latch.
+input pair; it ran no trip, testmode, idd, powerup or por with the extracted latch. The review
+of the drawn DAC (A1-A6) read spice/tdac.spice, layout/tdac.py, layout/reduce.py, the DAC's
+bench and the matching tests, ran dac, entry and drawn_tdac on the full, the committed chain and
+a corrected chain netlist, DRC and LVS of a contiguous placement, and a gradient model of the
+unit arrays; it ran no testmode, steps or trip on the DAC and no mismatch sample.
 
 A case is blocking where it fails a binding row or lets a check pass a broken circuit, major
 where it leaves a requirement unchecked or takes most of a budget, and minor where it concerns
@@ -551,3 +555,45 @@ fast_hot.
      - minor
      - 50 fF on rstb; por releases 9.156 / 9.161 / 9.155 us (sim).
      - Runs of bench por.
+   * - A1
+     - reduce.py --ground wrote the last capacitor it read for every grounded net: all 121 such
+       capacitors of tdac_chain.spice read 70.2 fF, where ptop has 2248.8 fF and a5 7.4 fF. The
+       slowed switch edges cut the chop's spikes 2.4-3.6 times (+9.6 / -8.7 mV against +23.2 /
+       -31.4 mV with every coupling kept) and moved tdac_entry from 96.9 to 89.5 us at typical.
+     - blocking
+     - Each net's own total. Run CI-13 ran on the faulty netlist; its figures are not quoted.
+     - tests/test_reduce.py (unequal totals in both orders).
+   * - A2
+     - The tests of --ground compared femtofarads with pytest.approx's default absolute tolerance
+       of 1e-12, so 70 fF equalled 2 fF and the faulty option passed 19 tests.
+     - blocking
+     - Comparisons in fF with no absolute tolerance, and a case whose two nets differ.
+     - tests/test_reduce.py.
+   * - A3
+     - A placement filled in raster order (each bit one contiguous block) passed DRC, LVS (214
+       devices) and tdac_chop (0.00020277 %, unchanged); a gradient of 1 mV per 100 um gives it
+       a DNL of 0.11-0.13 LSB against 0.001 LSB as drawn (a model, not a simulation).
+     - major
+     - tests/test_layout_matching.py holds every unit of a bit of 2 or more units paired through
+       the array's centre with a unit of the same bit, the two 1-unit bits paired with each
+       other, each bit's unit count, and the 32-unit groups on every row.
+     - tests/test_layout_matching.py.
+   * - A4
+     - "No current into the amplifier nodes with test_en = 0" has no row: bench dac prints
+       ileak_off_pa 141.1 at typical (and 3263 pA at fast_hot, tdac helper's run).
+     - major
+     - Listed in signoff/pending as tdac_leak_off; its effect is inside the magnetic rows (b_op,
+       b_rp, b_sum), which are met.
+     - signoff/pending.
+   * - A5
+     - --ground also moved each net's capacitance to vdd onto vss (1193.8 of ptop's 2248.8 fF).
+     - minor
+     - Each net's capacitance stays on its own rail.
+     - tests/test_reduce.py.
+   * - A6
+     - centroid_map's comment claimed a placement chosen against a bowl-shaped gradient; only the
+       groups of 8 units or more are balanced in their second moments (a bowl of 1 mV gives
+       0.047 LSB at code 31 to 32 in the model).
+     - minor
+     - The comment says what is balanced and what is not.
+     - layout/tdac.py.
