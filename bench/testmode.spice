@@ -43,6 +43,9 @@ ctrip0 trip0 0 1p
 cdone done 0 1p
 
 .control
+* ngspice forces trtol to 1 in a deck with an XSPICE instance, which doubled the time points;
+* xtrtol gives back the default of 7 that every other chain bench runs with
+set xtrtol=7
 save bmt out vdd test_en done trip5 trip4 trip3 trip2 trip1 trip0 xdut.sign xdut.d5 xdut.d4 xdut.d3 xdut.d2 xdut.d1 xdut.d0
 tran 20n 1230u 0 100n
 set wr_singlescale

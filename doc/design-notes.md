@@ -409,9 +409,8 @@ its last bench changes, with each process's CPU read from /proc, and scratch cop
     against 690 in trip, over the whole run and not only in test mode. Scratch copies of its
     first 100 us at typical gave 22185 points with the d_cosim instance and its bridges, the
     same with d_cosim removed, 22188 with one adc_bridge on a static pin alone, and 10045 with no
-    XSPICE instance. Neither tstep, trtol = 7 stated explicitly nor minbreak changed it. Not
-    fixed: the sequencer needs d_cosim, so testmode carries the cost (48 CPU-minutes for its
-    three runs).
+    XSPICE instance. Neither tstep, trtol = 7 stated explicitly nor minbreak changed it. The
+    cause was found later (entry 63).
 
 54. **Shorter chain benches.** The whole run took 152 CPU-minutes. steps now steps from -4.5 mT
     straight to +4.5 mT at 15.25 us, without the first 0 mT level, and runs 95 us instead of
@@ -500,6 +499,16 @@ tree of the commit that drew the block, unless an entry says otherwise.
     full netlists. The chain then loses the Miller share of the preamplifier's input
     capacitance (a to bp, 24 fF) and the couplings inside the latch. bench dac also takes KLU,
     18 % faster with the same DNL and INL to 1e-8 LSB.
+
+63. **ngspice lowers trtol to 1 in any deck with an XSPICE instance.** Every testmode log reads
+    "Reducing trtol to 1 for xspice 'A' devices"; the override comes after .options, which is
+    why trtol = 7 stated there changed nothing. A copy of bench steps with one static
+    adc_bridge took 15182 points against 7797 without it, and 7797 again with `set xtrtol=7`,
+    its table byte for byte the same as the deck without the bridge. A copy of testmode at
+    typical took 902.6 CPU-s and 194083 points with the override and 530.9 s and 99129 points
+    with xtrtol = 7, and printed the same trip code (21), release (589.75 us) and B_OP
+    (2.0738 mT); entry_us moved from 24.348 to 24.339 us, one row of the supply ramp. Fix:
+    bench testmode sets xtrtol = 7, the trtol of every other chain bench.
 
 ## Open limits and attempts
 
