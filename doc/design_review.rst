@@ -55,7 +55,10 @@ ones run on the extracted core. Run CI-1 is ``bash .ci/run`` on a clean clone of
 same on commit 3d238a5, which repeated every figure of CI-1. Run CI-4 is the same on commit
 c0d8990 (SIGNOFF OPEN, 1186 s, 145 CPU-minutes), and run CI-12 the same on commit e491970, with
 the core extracted and the sequencer in the chain (see the README); runs CI-10 and CI-11 of an
-earlier session, on commits that did not land, printed the same figures. A run marked sim is
+earlier session, on commits that did not land, printed the same figures. Run CI-13 is the same
+on commit 056e079 (the six blocks drawn, the DAC's chain netlist faulty, 169 CPU-minutes on a
+shared machine) and run CI-14 on commit d6fb24c (SIGNOFF PASS for the drawn blocks, SIGNOFF OPEN
+for the chain with powerup_zero_reversed open, 114.7 CPU-minutes). A run marked sim is
 ``signoff sim signoff/shaft_trip.toml BENCH`` on the blocks of that commit, and scratch marks a
 copy of a bench's deck with one change. Three figures in a row are typical, slow_cold and
 fast_hot.
@@ -527,7 +530,8 @@ fast_hot.
      - The latch's wire-load estimates left its schematic while the chain still ran it: bench
        latch decided in 15.33 ns at slow_cold that way and in 26.69 ns with the drawn latch.
      - major
-     - As W1: the chain runs the six extracted blocks. resolve at fast_hot (0 wrong, kick
+     - As W1: the chain runs the six extracted blocks (the latch with its couplings moved to
+       ground, design notes entry 62). resolve at fast_hot (0 wrong, kick
        0.988 mV), offset over 40 samples (0.586 mV sigma) and steps over 40 samples (0 errors)
        held on the extracted latch (runs of the review).
      - Run CI-13 (README).

@@ -67,47 +67,49 @@ as the clamp closes (doc/design-notes.md, entry 19). Two blocks are added: pream
 
 ## Results
 
-Figures of run CI-12: `bash .ci/run` with an empty HOME on a clean clone of commit e491970, on
-this 8-core machine, 2026-12-24, with the machine otherwise idle: 1235 s wall, 137.5 CPU-minutes
-(8105 s user, 143 s sys), SIGNOFF PASS for the core and SIGNOFF OPEN for the chain, exit 0.
-Runs CI-10 and CI-11 of an earlier session, on commits that did not land, printed the same figures
-in 126 and 142 CPU-minutes. The one open item is own row powerup_zero_reversed
-(signoff/pending). The source of a chain figure is the transistor netlist with the core extracted
-by Magic (capacitance only) and every other block from its schematic; testmode adds the
-sequencer's routed gate netlist in Icarus under d_cosim. "extracted" marks the core alone.
-Columns are the locked corners.
+Figures of run CI-14: `bash .ci/run` with an empty HOME on a clean clone of commit d6fb24c, on
+this 8-core machine, 2026-12-24, with the machine otherwise idle: 986 s wall, 114.7 CPU-minutes
+(6762 s user, 121 s sys), SIGNOFF PASS for the drawn blocks (signoff/core.toml) and SIGNOFF OPEN
+for the chain, exit 0. The one open item is own row powerup_zero_reversed (signoff/pending). The
+source of a chain figure is the transistor netlist with six blocks extracted by Magic
+(capacitance only): core, preamp, latch, state, por and tdac. The core keeps its coupling
+capacitors; in the other five every coupling is moved to ground at both ends (the DAC's
+couplings to its injection nodes kept), and their own rows in signoff/core.toml run on the full
+netlists (doc/datasheet.md, Layout). bias_plate, bias_cgm, spin, inject and clkgen are
+schematics. testmode adds the sequencer's routed gate netlist in Icarus under d_cosim.
+"extracted" marks a block alone. Columns are the locked corners.
 
 | row | source | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| b_op (mT, 0.05 mT grid) | chain, core extracted | 1.2 .. 2.8 | 2.024 | 2.424 | 1.824 | met |
-| b_rp (mT, 0.05 mT grid) | chain, core extracted | -2.8 .. -1.2 | -2.024 | -2.424 | -1.774 | met |
-| b_sum (mT, 0.05 mT grid) | chain, core extracted | <= 0.3 | 0.000 | 0.000 | 0.050 | met |
-| function_typical, function (errors) | chain, core extracted | 0 | 0 | 0 | 0 | met |
-| function_mismatch (errors, 40 samples) | chain, core extracted | 0 | | 0 in all 40 | | met |
-| test_trip (mT, 0.1 mT codes against the 0.05 mT grid) | chain, core extracted, sequencer's gates | -0.5 .. 0.5 | -0.074 | -0.374 | +0.176 | met |
-| dac_dnl / dac_inl (LSB) | DAC with core as load | 0.5 / 1 | 0.00027 / 0.00023 | | | met |
-| dac_dnl_mismatch / dac_inl_mismatch (LSB, 40 samples) | DAC with core as load | 0.5 / 1 | worst 0.176 / 0.091 | | | met |
-| supply_current (uA) | chain, core extracted | <= 410 | 323.9 | | | met |
+| b_op (mT, 0.05 mT grid) | chain, six blocks extracted | 1.2 .. 2.8 | 2.024 | 2.424 | 1.824 | met |
+| b_rp (mT, 0.05 mT grid) | chain, six blocks extracted | -2.8 .. -1.2 | -2.024 | -2.424 | -1.824 | met |
+| b_sum (mT, 0.05 mT grid) | chain, six blocks extracted | <= 0.3 | 0.000 | 0.000 | 0.000 | met |
+| function_typical, function (errors) | chain, six blocks extracted | 0 | 0 | 0 | 0 | met |
+| function_mismatch (errors, 40 samples) | chain, six blocks extracted | 0 | | 0 in all 40 | | met |
+| test_trip (mT, 0.1 mT codes against the 0.05 mT grid) | chain, six blocks extracted, sequencer's gates | -0.5 .. 0.5 | -0.074 | -0.374 | +0.126 | met |
+| dac_dnl / dac_inl (LSB) | DAC extracted with core as load | 0.5 / 1 | 0.00027 / 0.00018 | | | met |
+| dac_dnl_mismatch / dac_inl_mismatch (LSB, 40 samples) | DAC extracted with core as load | 0.5 / 1 | worst 0.150 / 0.100 | | | met |
+| supply_current (uA) | chain, six blocks extracted | <= 410 | 323.9 | | | met |
 | startup (us; 1 us / 1 ms ramp) | bias_cgm with core as load | <= 20 | 2.05 / 0 | 2.80 / 0 | 1.62 / 0 | met |
-| core_bop (mT, signoff/core.toml) | extracted core alone | 1.2 .. 2.8 | 2.001 | 2.288 | 1.925 | met |
-| model_bsum_mismatch (mT, worst of 40 samples) | model | <= 2.0 | 0.542 | 0.633 | 0.527 | met |
-| model_agree (mT, model minus chain, 0.02 mT grid) | model against chain, core extracted | -0.15 .. 0.15 | -0.010 | -0.010 | -0.010 | met |
+| core_bop (mT, signoff/core.toml) | extracted core with the extracted preamp | 1.2 .. 2.8 | 2.050 | 2.334 | 1.984 | met |
+| model_bsum_mismatch (mT, worst of 40 samples) | model | <= 2.0 | worst of all 0.779 | | | met |
+| model_agree (mT, model minus chain, 0.02 mT grid) | model against chain, six blocks extracted | -0.15 .. 0.15 | -0.010 | -0.010 | -0.010 | met |
 | logic_bench / logic_reset (failures / unknown outputs) | RTL, Icarus | 0 / 0 | 0 / 0 | | | met |
 | slack_slow / slack_fast (ns), route_violations | routed netlist, OpenSTA | >= 0, 0 | 0.703 / 0.211, 0 | | | met |
 | noise (stretch, mT rms, estimate) | model | <= 0.25 | 0.197 | 0.172 | 0.229 | stretch: met |
-| bop_temperature (stretch, mT; -40 / 27 / 120 C) | chain, core extracted | 1.7 .. 2.3 | 2.124 / 2.024 / 2.024 | | | stretch: met |
+| bop_temperature (stretch, mT; -40 / 27 / 120 C) | chain, six blocks extracted | 1.7 .. 2.3 | 2.124 / 2.024 / 2.074 | | | stretch: met |
 
 The project's own rows, same run:
 
 | own row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| test_entry (us, test_en after the supply reaches 1.62 V) | <= 30 | 24.35 | 24.25 | 24.44 |
+| test_entry (us, test_en after the supply reaches 1.62 V) | <= 30 | 24.34 | 24.25 | 24.43 |
 | test_release (us, release after test_en) | >= 580 | 589.75 | 589.75 | 589.75 |
-| tdac_entry (us) | <= 120 | 89.4 | 81.0 | 98.7 |
-| tdac_powerup (us after test_en, 10 us after a 1 us ramp) | <= 570 | 403.6 | 475.1 | 323.7 |
+| tdac_entry (us) | <= 120 | 96.8 | 87.2 | 106.5 |
+| tdac_powerup (us after test_en, 10 us after a 1 us ramp) | <= 570 | 420.3 | 504.4 | 322.0 |
 | logic_gates_bench (failures, gate netlist in Icarus) | 0 | 0 | | |
 | latch_resolves (wrong decisions) | 0 | 0 | 0 | 0 |
-| latch_offset_mismatch (mV sigma, 40 samples) | <= 0.7 | | 0.591 | |
+| latch_offset_mismatch (mV sigma, 40 samples) | <= 0.7 | | 0.445 | |
 | threshold_mismatch (mV sigma, 40 samples) | <= 0.1 | | 0.065 | |
 | clamp_mismatch (mV sigma, 40 samples) | <= 0.3 | | 0.001 | |
 | ina_linear (%) | <= 2 | 1.00 | 1.66 | 0.83 |
@@ -115,15 +117,15 @@ The project's own rows, same run:
 | startup_twin (uA) | 4 .. 16 | 8.05 | 5.60 | 11.25 |
 | powerup_phase, powerup_slow (us high) | 0 | 0 | 0 | 0 |
 | powerup_zero (us high at 0 mT, 1 us and 100 us ramps) | 0 | 0 | 0 | 0 |
-| powerup_zero_reversed (us high at 0 mT, offset reversed, 1 us / 100 us ramp) | 0 | 0 / 45.0 | 0 / 35.0 | 0 / 55.0 |
-| por_release (us after a 1 us ramp) | 2 .. 20 | 9.15 | 9.16 | 9.15 |
-| por_release_supply (V, 1 ms ramp) | >= 1 | 1.28 | 1.36 | 1.17 |
-| por_current (uA) | <= 0.5 | 0.006 | 0.005 | 0.007 |
+| powerup_zero_reversed (us high at 0 mT, offset reversed, 1 us / 100 us ramp) | 0 | 0 / 45.0 | 0 / 0 | 0 / 55.0 |
+| por_release (us after a 1 us ramp) | 2 .. 20 | 9.16 | 9.16 | 9.15 |
+| por_release_supply (V, 1 ms ramp) | >= 1 | 1.28 | 1.38 | 1.17 |
+| por_current (uA) | <= 0.5 | 0.017 | 0.015 | 0.019 |
 
 The trip ramps step 0.05 mT a period, so b_op and b_rp read up to 0.05 mT late and b_sum carries
-up to 0.05 mT of the ramp's step; "0.000" means below that grid. At fast_hot B_RP reads one step
-above -1.824 mT (run CI-9) since the fixture's bypass option, so b_sum reads one step, and
-testmode's own magnetic ramp reads B_OP 1.774 mT there, one step below trip's. agree's
+up to 0.05 mT of the ramp's step; "0.000" means below that grid. In run CI-12, with the core the
+only drawn block, B_RP read one step above -1.824 mT at fast_hot and b_sum one step; with the six
+blocks extracted both sides read 1.824 mT there. agree's
 ramp steps 0.02 mT a period. The test trip is a code of 0.1 mT read at its middle. steps now goes
 from -4.5 mT straight to +4.5 mT, which the first evaluation after the step cannot see (the clamp
 phase held -4.5 mT and the Hall voltage changes sign between the phases), so steps_operate reads
@@ -133,40 +135,71 @@ powerup_zero_reversed is open: with the plate offset reversed and the supply and
 over 100 us, out is set high at 0 mT and held, because decisions taken while IREF still ramps
 read the growing plate offset as a field (doc/design-notes.md, entry 52). The 1 us ramp is clean.
 
-The four planted faults are caught: with tests/faults/no_startup.patch (start-up devices
-removed) row startup fails, with tests/faults/layout_short_threshold.patch (both sides' switches
-wired to q in layout/core.py) LVS fails, with tests/faults/threshold_mirror_ratio.patch
-(bias_plate's threshold mirror drawn two units wide) the model's operate point leaves its window
-(own row model_bop), and with tests/faults/logic_step_three.patch (the code stepped every three
-periods) the cocotb bench fails. The drawn core (213 x 489 um) has zero DRC errors in the kit's
-KLayout deck and in Magic's rules and matches its schematic. Its amplifier reads 61.1 / 58.4 /
-59.3 in gain and 234 / 193 / 289 kHz with the clamp closed (sim of bench ina on the extracted
-core, work tree after commit 66660b1); the block budgets it misses are listed in signoff/pending
-and their cost in doc/datasheet.md.
+The six planted faults are caught: with tests/faults/no_startup.patch (start-up devices
+removed) row startup fails, with tests/faults/threshold_mirror_ratio.patch (bias_plate's
+threshold mirror drawn two units wide) the model's operate point leaves its window (own row
+model_bop), with tests/faults/logic_step_three.patch (the code stepped every three periods) the
+cocotb bench fails, with tests/faults/layout_short_threshold.patch (both sides' switches wired to
+q in layout/core.py) and tests/faults/layout_latch_cross.patch (the StrongARM's cross-coupled
+gates miswired in layout/latch.py) LVS fails, and with tests/faults/layout_latch_stub.patch (a
+10 um metal4 stub on xa alone, which passes DRC and LVS) latch_offset_drawn reads -1.42 mV at
+fast_hot. The core's amplifier reads 61.1 / 58.4 / 59.3 in gain and 234 / 193 / 289 kHz with the
+clamp closed (sim of bench ina on the extracted core, work tree after commit 66660b1); the block
+budgets it misses are listed in signoff/pending and their cost in doc/datasheet.md.
 
-CPU time per bench, user and system (read every second from /proc for each ngspice, Icarus and
-tool process of the run; the rest is pytest, signoff and Python), against the budget of 150
-CPU-minutes for the whole run:
+The six drawn blocks have zero DRC errors in the kit's KLayout deck and in Magic's rules and
+match their schematics (signoff/core.toml, run CI-14). Their own rows, on each block's full
+extraction:
 
-| bench | runs | CI-12 CPU-minutes |
-|---|---|---|
-| testmode | 3 | 45.2 |
-| steps | 43 | 23.7 |
-| trip | 6 | 19.7 |
-| powerup | 30 | 13.6 |
-| dac | 41 | 10.8 |
-| model | 3 corners x 41 samples | 4.8 |
-| agree | 3 | 3.7 |
-| resolve, offset, idd, entry, por, clamp, threshold, startup, ina | 115 | 6.7 |
-| flow, logic, logic_gates, reset | 4 | 1.3 |
-| core (DRC, LVS, extraction, core bench) and the planted faults' runs | | 1.4 |
-| processes above | | 130.9 |
-| whole run (`.ci/run`'s user + sys) | | 137.5 |
+| block | size (um) | own row | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| core | 213 x 489 | core_bop (mT) | 1.2 .. 2.8 | 2.050 | 2.334 | 1.984 |
+| preamp | 63 x 132 | preamp_cin_asym (fF, a less b) | -10 .. 10 | -0.105 | -0.085 | -0.125 |
+| | | preamp_cin (fF) | <= 1000 | 887.8 | 853.2 | 955.1 |
+| latch | 28 x 78 | latch_offset_drawn (mV) | -0.35 .. 0.35 | 0.0104 | 0.0084 | 0.0094 |
+| | | latch_decision (ns, 0.1 mV) | <= 50 | 9.22 | 26.54 | 5.76 |
+| | | latch_decisions_right (decisions) | 0 | 0 | 0 | 0 |
+| state | 15 x 54 | state_out_edge (ns into 1 pF) | <= 3 | 0.75 | 1.11 | 0.61 |
+| | | state_delay (ns) | <= 10 | 0.95 | 1.44 | 0.71 |
+| por | 57 x 102 | por_release_drawn (us) | 2 .. 20 | 9.156 | 9.160 | 9.155 |
+| | | por_timer_drawn (us) | 2.5 .. 10 | 5.21 | 5.52 | 5.28 |
+| | | por_held_drawn, por_low_drawn | 1 | 1 | 1 | 1 |
+| tdac | 297 x 274 | tdac_chop (% of the dc injection) | <= 1 | 0.0002 | 0.0001 | 0.0001 |
 
-testmode costs twice what its length suggests: any XSPICE event-driven instance (the d_cosim
-bridges) doubles ngspice's time points over the whole run (1500 against 690 a period, a scratch
-copy of the deck with and without one adc_bridge), and no option tried brought them back
-(doc/design-notes.md, entry 53).
+CPU time per bench and per drawn block, user and system (read every second from /proc for each
+ngspice, Icarus and tool process of run CI-14; processes shorter than the sampling are missed,
+and the rest is pytest, signoff and Python), against the budget of 150 CPU-minutes for the
+whole run:
+
+| bench | runs | CI-14 CPU-minutes | CI-12 |
+|---|---|---|---|
+| steps | 43 | 23.5 | 23.7 |
+| testmode | 3 | 21.0 | 45.2 |
+| trip | 6 | 19.8 | 19.7 |
+| powerup | 30 | 11.6 | 13.6 |
+| dac | 41 | 8.6 | 10.8 |
+| agree | 3 | 4.0 | 3.7 |
+| model | 3 corners x 41 samples | 3.9 | 4.8 |
+| resolve, offset, idd, entry, por, clamp, threshold, startup, ina | 115 | 5.9 | 6.7 |
+| flow, logic, logic_gates, reset | 4 | 1.3 | 1.3 |
+| drawn blocks: Magic, netgen and KLayout (extraction, DRC, LVS of all six) | | 1.0 | |
+| drawn core: bench core | 3 | 0.8 | 1.4 with the above |
+| drawn latch: benches latch and drawn_latch | 6 | 4.5 | |
+| drawn tdac: bench drawn_tdac | 3 | 0.7 | |
+| drawn por: bench por | 3 | 0.1 | |
+| drawn state and preamp: drawn_state, drawn_preamp | 6 | 0.05 | |
+| planted layout faults (rebuilds, LVS, drawn_latch) | 3 | 0.8 | |
+| processes above | | 108.4 | 130.9 |
+| whole run (`.ci/run`'s user + sys) | | 114.7 | 137.5 |
+
+Two changes paid for the drawn blocks. testmode halved: ngspice forces trtol to 1 in any deck
+with an XSPICE instance, and `set xtrtol=7` gives back the default that every other chain bench
+uses, with the same figures (doc/design-notes.md, entry 63). The chain's netlists of the five
+newer blocks have their couplings moved to ground, which costs about 4 % over the schematics
+where the full couplings cost 40 % (entry 62). bench dac takes KLU.
+
+Crossings and mismatch below were run before the five newer blocks were drawn, with the core
+the only extracted block; they have not been repeated on the six extracted blocks.
 
 Crossings (`make crossings`, signoff/crossings.toml, on a clean clone of commit e491970 with the
 core extracted, 24 minutes wall and 68 CPU-minutes with three runs at a time, 2026-12-24): the benches

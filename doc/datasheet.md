@@ -171,52 +171,52 @@ from block runs at the same corner and sample.
 
 | row | condition | min | typ | max | unit | limit | source | bench | run |
 |---|---|---|---|---|---|---|---|---|---|
-| b_op | operate point, field ramp +1.45 to +2.75 mT at 0.05 mT a period (read on that grid), 2.5 mV plate offset, every corner | 1.824 | 2.024 | 2.424 | mT | 1.2 to 2.8 | schematic, core extracted | trip | CI-12 |
-| b_rp | release point, ramp -1.45 to -2.75 mT, as b_op | -2.424 | -2.024 | -1.774 | mT | -2.8 to -1.2 | schematic, core extracted | trip | CI-12 |
-| b_sum | \|B_OP + B_RP\|, 2.5 mV plate offset, every corner | 2.8e-06 | 3.3e-06 | 0.050 | mT | at most 0.3 | schematic, core extracted | trip | CI-12 |
-| function_typical | step errors, +-4.5 mT steps and 0 mT holds, typical | - | 0 | - | errors | 0 | schematic, core extracted | steps | CI-12 |
-| function | step errors as function_typical, every corner | 0 | 0 | 0 | errors | 0 | schematic, core extracted | steps | CI-12 |
-| function_mismatch | step errors, 40 mismatch samples at slow_cold | - | - | 0 | errors | 0 | schematic, core extracted | steps | CI-12 |
-| test_trip | test-mode trip minus magnetic trip, test mode entered 25 us after power-up, every corner | -0.374 | -0.074 | 0.176 | mT | -0.5 to 0.5 | schematic, core extracted, sequencer's gate netlist in Icarus | testmode | CI-12 |
-| dac_dnl | test DAC max \|DNL\|, 64 codes, typical | - | 0.00027 | - | LSB | at most 0.5 | schematic, core extracted | dac | CI-12 |
-| dac_inl | test DAC max \|INL\|, end-point line, typical | - | 0.00023 | - | LSB | at most 1 | schematic, core extracted | dac | CI-12 |
-| dac_dnl_mismatch | as dac_dnl, 40 mismatch samples at typical | - | - | 0.176 | LSB | at most 0.5 | schematic, core extracted | dac | CI-12 |
-| dac_inl_mismatch | as dac_inl, 40 mismatch samples at typical | - | - | 0.091 | LSB | at most 1 | schematic, core extracted | dac | CI-12 |
-| supply_current | mean over 100-200 us at 0 mT, test mode off, plate bias and IREF included, typical | - | 323.9 | - | uA | at most 410 | schematic, core extracted | idd | CI-12 |
-| startup | constant-gm cell within 2 % of its held-on twin after the ramp, 1 us and 1 ms ramps, every corner | 0 | 2.053 | 2.804 | us | at most 20 | schematic, core extracted | startup | CI-12 |
-| model_bsum_mismatch | \|B_OP + B_RP\|, 40 mismatch samples at every corner | - | - | 0.633 | mT | at most 2.0 | model | model | CI-12 |
-| model_agree | model minus chain operate point, every corner | -0.0095 | -0.0095 | -0.0095 | mT | -0.15 to 0.15 | model against schematic, core extracted | agree | CI-12 |
-| logic_bench | failed tests of the cocotb bench around the model | - | - | 0 | failures | 0 | RTL, Icarus | logic | CI-12 |
-| logic_reset | output bits unknown after reset | - | - | 0 | outputs | 0 | RTL, Icarus | reset | CI-12 |
-| slack_slow | worst setup or hold slack, ss -40 C 1.60 V Liberty, 5 % derate | 0.703 | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | CI-12 |
-| slack_fast | worst setup or hold slack, ff -40 C 1.95 V Liberty, 5 % derate | 0.211 | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | CI-12 |
-| route_violations | routing DRC, antenna and unrouted-net violations | - | - | 0 | violations | 0 | routed database | flow | CI-12 |
-| noise (stretch) | switch-point noise, estimate from .noise (see Noise), every corner | 0.172 | 0.197 | 0.229 | mT rms | at most 0.25 | model | model | CI-12 |
-| bop_temperature (stretch) | operate point at -40, 27 and 120 C, tt 1.8 V | 2.024 | 2.124 | 2.124 | mT | 1.7 to 2.3 | schematic, core extracted | trip | CI-12 |
-| core_bop | operate point of the core alone, plate-equivalent input, every corner | 1.925 | 2.001 | 2.288 | mT | 1.2 to 2.8 | extracted | core | CI-12 |
-| tdac_entry (own) | DAC injection within 1 % of its final value after test_en rises, code 32, every corner | 81.05 | 89.39 | 98.75 | us | at most 120 | schematic, core extracted | entry | CI-12 |
-| ina_linear (own) | amplifier incremental gain at +-2.5 mV input against its gain at 0, every corner | 0.825 | 0.999 | 1.665 | % | at most 2 | schematic, core extracted | ina | CI-12 |
-| latch_offset_mismatch (own) | comparator input offset at V(a) - V(b), clamp open, sigma of 40 samples at slow_cold | - | - | 0.591 | mV | at most 0.7 | schematic, core extracted | offset | CI-12 |
-| threshold_mismatch (own) | (V_th,high + V_th,low) / 2 at V(a) - V(b), clamp closed, sigma of 40 samples at slow_cold | - | - | 0.065 | mV | at most 0.1 | schematic, core extracted | threshold | CI-12 |
-| clamp_mismatch (own) | step of V(a) - V(b) as the clamp opens, sigma of 40 samples at slow_cold | - | - | 0.0012 | mV | at most 0.3 | schematic, core extracted | clamp | CI-12 |
-| latch_resolves (own) | wrong decisions with \|V(a) - V(b)\| of 0.5 mV or more, from either state, every corner | 0 | 0 | 0 | decisions | 0 | schematic, core extracted | resolve | CI-12 |
-| startup_twin (own) | bias current of the held-on twin, 1 us and 1 ms ramps, every corner | 5.598 | 8.055 | 11.25 | uA | 4 to 16 | schematic, core extracted | startup | CI-12 |
-| steps_operate (own) | latest switch after a +-4.5 mT step (1000 when one never comes), every corner | 14.76 | 14.76 | 14.77 | us | at most 20 | schematic, core extracted | steps | CI-12 |
-| steps_operate_mismatch (own) | as steps_operate, 40 mismatch samples at slow_cold | - | - | 14.77 | us | at most 20 | schematic, core extracted | steps | CI-12 |
-| por_release (own) | rstb release after the end of a 1 us ramp, every corner | 9.153 | 9.154 | 9.157 | us | 2 to 20 | schematic, core extracted | por | CI-12 |
-| por_release_slow_ramp (own) | rstb release against the end of a 1 ms ramp (negative: before it), every corner | -409.8 | -289.8 | -159.8 | us | -1000 to 0 | schematic, core extracted | por | CI-12 |
-| por_release_supply (own) | supply at the release of rstb, 1 us and 1 ms ramps, every corner | 1.169 | 1.278 | 1.980 | V | at least 1.0 | schematic, core extracted | por | CI-12 |
-| por_low (own) | 1 when rstb stays low from vdd = 0.5 V until the bias cell reaches half its current, both ramps, every corner | 1.000 | 1.000 | 1.000 | flag | 1 | schematic, core extracted | por | CI-12 |
-| por_held (own) | 1 when rstb stays high from its release to 110 us after the ramp, both ramps, every corner | 1.000 | 1.000 | 1.000 | flag | 1 | schematic, core extracted | por | CI-12 |
-| por_current (own) | por's supply current once released, both ramps, every corner | 0.0048 | 0.0056 | 0.0073 | uA | 0 to 0.5 | schematic, core extracted | por | CI-12 |
-| powerup_phase (own) | time out is high at -4.5 mT once the supply is half up, 1 us ramp, clk first rising at 2.5 and 4 us, plate offset +-2.5 mV, every corner | 0 | 0 | 0 | us | 0 | schematic, core extracted | powerup | CI-12 |
-| powerup_slow (own) | time out is high at -4.5 mT from 30 us after a 100 us ramp reaches 1.62 V, plate offset +-2.5 mV, every corner | 0 | 0 | 0 | us | 0 | schematic, core extracted | powerup | CI-12 |
-| test_entry (own) | test_en's rise after the supply reaches 1.62 V in testmode, every corner | 24.25 | 24.35 | 24.44 | us | at most 30 | schematic, core extracted, sequencer's gate netlist in Icarus | testmode | CI-12 |
-| test_release (own) | the sequencer's release after test_en rises, every corner | 589.75 | 589.75 | 589.75 | us | at least 580 | schematic, core extracted, sequencer's gate netlist in Icarus | testmode | CI-12 |
-| tdac_powerup (own) | DAC injection within 1 % of its final value after test_en rises 10 us after a 1 us ramp, code 32, every corner | 323.7 | 403.6 | 475.1 | us | at most 570 | schematic, core extracted | entry | CI-12 |
-| logic_gates_bench (own) | failed tests of the cocotb bench around the routed gate netlist | - | 0 | - | failures | 0 | gate netlist, Icarus | logic_gates | CI-12 |
-| powerup_zero (own) | time out is high at 0 mT once the supply is half up, 1 us and 100 us ramps, every corner | 0 | 0 | 0 | us | 0 | schematic, core extracted | powerup | CI-12 |
-| powerup_zero_reversed (own, open) | as powerup_zero with the plate offset reversed | 0 | 44.99 | 54.99 | us | 0 | schematic, core extracted | powerup | CI-12 |
+| b_op | operate point, field ramp +1.45 to +2.75 mT at 0.05 mT a period (read on that grid), 2.5 mV plate offset, every corner | 1.824 | 2.024 | 2.424 | mT | 1.2 to 2.8 | six blocks extracted | trip | CI-14 |
+| b_rp | release point, ramp -1.45 to -2.75 mT, as b_op | -2.424 | -2.024 | -1.824 | mT | -2.8 to -1.2 | six blocks extracted | trip | CI-14 |
+| b_sum | \|B_OP + B_RP\|, 2.5 mV plate offset, every corner | 1.9e-06 | 6.9e-06 | 6.9e-06 | mT | at most 0.3 | six blocks extracted | trip | CI-14 |
+| function_typical | step errors, +-4.5 mT steps and 0 mT holds, typical | - | 0 | - | errors | 0 | six blocks extracted | steps | CI-14 |
+| function | step errors as function_typical, every corner | 0 | 0 | 0 | errors | 0 | six blocks extracted | steps | CI-14 |
+| function_mismatch | step errors, 40 mismatch samples at slow_cold | - | - | 0 | errors | 0 | six blocks extracted | steps | CI-14 |
+| test_trip | test-mode trip minus magnetic trip, test mode entered 25 us after power-up, every corner | -0.374 | -0.074 | 0.126 | mT | -0.5 to 0.5 | six blocks extracted, sequencer's gate netlist in Icarus | testmode | CI-14 |
+| dac_dnl | test DAC max \|DNL\|, 64 codes, typical | - | 0.00027 | - | LSB | at most 0.5 | six blocks extracted | dac | CI-14 |
+| dac_inl | test DAC max \|INL\|, end-point line, typical | - | 0.00018 | - | LSB | at most 1 | six blocks extracted | dac | CI-14 |
+| dac_dnl_mismatch | as dac_dnl, 40 mismatch samples at typical | - | - | 0.150 | LSB | at most 0.5 | six blocks extracted | dac | CI-14 |
+| dac_inl_mismatch | as dac_inl, 40 mismatch samples at typical | - | - | 0.100 | LSB | at most 1 | six blocks extracted | dac | CI-14 |
+| supply_current | mean over 100-200 us at 0 mT, test mode off, plate bias and IREF included, typical | - | 323.9 | - | uA | at most 410 | six blocks extracted | idd | CI-14 |
+| startup | constant-gm cell within 2 % of its held-on twin after the ramp, 1 us and 1 ms ramps, every corner | 0 | 2.053 | 2.804 | us | at most 20 | six blocks extracted | startup | CI-14 |
+| model_bsum_mismatch | \|B_OP + B_RP\|, 40 mismatch samples at every corner | - | - | 0.779 | mT | at most 2.0 | model | model | CI-14 |
+| model_agree | model minus chain operate point, every corner | -0.0095 | -0.0095 | -0.0095 | mT | -0.15 to 0.15 | model against six blocks extracted | agree | CI-14 |
+| logic_bench | failed tests of the cocotb bench around the model | - | - | 0 | failures | 0 | RTL, Icarus | logic | CI-14 |
+| logic_reset | output bits unknown after reset | - | - | 0 | outputs | 0 | RTL, Icarus | reset | CI-14 |
+| slack_slow | worst setup or hold slack, ss -40 C 1.60 V Liberty, 5 % derate | 0.703 | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | CI-14 |
+| slack_fast | worst setup or hold slack, ff -40 C 1.95 V Liberty, 5 % derate | 0.211 | - | - | ns | at least 0 | routed netlist, OpenSTA | flow | CI-14 |
+| route_violations | routing DRC, antenna and unrouted-net violations | - | - | 0 | violations | 0 | routed database | flow | CI-14 |
+| noise (stretch) | switch-point noise, estimate from .noise (see Noise), every corner | 0.172 | 0.197 | 0.229 | mT rms | at most 0.25 | model | model | CI-14 |
+| bop_temperature (stretch) | operate point at -40, 27 and 120 C, tt 1.8 V | 2.024 | 2.124 | 2.124 | mT | 1.7 to 2.3 | six blocks extracted | trip | CI-14 |
+| core_bop | operate point of the core alone, plate-equivalent input, every corner | 1.984 | 2.050 | 2.334 | mT | 1.2 to 2.8 | extracted | core | CI-14 |
+| tdac_entry (own) | DAC injection within 1 % of its final value after test_en rises, code 32, every corner | 87.23 | 96.82 | 106.47 | us | at most 120 | six blocks extracted | entry | CI-14 |
+| ina_linear (own) | amplifier incremental gain at +-2.5 mV input against its gain at 0, every corner | 0.825 | 0.999 | 1.665 | % | at most 2 | six blocks extracted | ina | CI-14 |
+| latch_offset_mismatch (own) | comparator input offset at V(a) - V(b), clamp open, sigma of 40 samples at slow_cold | - | - | 0.445 | mV | at most 0.7 | six blocks extracted | offset | CI-14 |
+| threshold_mismatch (own) | (V_th,high + V_th,low) / 2 at V(a) - V(b), clamp closed, sigma of 40 samples at slow_cold | - | - | 0.065 | mV | at most 0.1 | six blocks extracted | threshold | CI-14 |
+| clamp_mismatch (own) | step of V(a) - V(b) as the clamp opens, sigma of 40 samples at slow_cold | - | - | 0.0012 | mV | at most 0.3 | six blocks extracted | clamp | CI-14 |
+| latch_resolves (own) | wrong decisions with \|V(a) - V(b)\| of 0.5 mV or more, from either state, every corner | 0 | 0 | 0 | decisions | 0 | six blocks extracted | resolve | CI-14 |
+| startup_twin (own) | bias current of the held-on twin, 1 us and 1 ms ramps, every corner | 5.598 | 8.055 | 11.25 | uA | 4 to 16 | six blocks extracted | startup | CI-14 |
+| steps_operate (own) | latest switch after a +-4.5 mT step (1000 when one never comes), every corner | 14.76 | 14.76 | 14.77 | us | at most 20 | six blocks extracted | steps | CI-14 |
+| steps_operate_mismatch (own) | as steps_operate, 40 mismatch samples at slow_cold | - | - | 14.77 | us | at most 20 | six blocks extracted | steps | CI-14 |
+| por_release (own) | rstb release after the end of a 1 us ramp, every corner | 9.155 | 9.156 | 9.160 | us | 2 to 20 | six blocks extracted | por | CI-14 |
+| por_release_slow_ramp (own) | rstb release against the end of a 1 ms ramp (negative: before it), every corner | -409.8 | -289.8 | -149.8 | us | -1000 to 0 | six blocks extracted | por | CI-14 |
+| por_release_supply (own) | supply at the release of rstb, 1 us and 1 ms ramps, every corner | 1.169 | 1.278 | 1.980 | V | at least 1.0 | six blocks extracted | por | CI-14 |
+| por_low (own) | 1 when rstb stays low from vdd = 0.5 V until the bias cell reaches half its current, both ramps, every corner | 1.000 | 1.000 | 1.000 | flag | 1 | six blocks extracted | por | CI-14 |
+| por_held (own) | 1 when rstb stays high from its release to 110 us after the ramp, both ramps, every corner | 1.000 | 1.000 | 1.000 | flag | 1 | six blocks extracted | por | CI-14 |
+| por_current (own) | por's supply current once released, both ramps, every corner | 0.0145 | 0.0165 | 0.0191 | uA | 0 to 0.5 | six blocks extracted | por | CI-14 |
+| powerup_phase (own) | time out is high at -4.5 mT once the supply is half up, 1 us ramp, clk first rising at 2.5 and 4 us, plate offset +-2.5 mV, every corner | 0 | 0 | 0 | us | 0 | six blocks extracted | powerup | CI-14 |
+| powerup_slow (own) | time out is high at -4.5 mT from 30 us after a 100 us ramp reaches 1.62 V, plate offset +-2.5 mV, every corner | 0 | 0 | 0 | us | 0 | six blocks extracted | powerup | CI-14 |
+| test_entry (own) | test_en's rise after the supply reaches 1.62 V in testmode, every corner | 24.25 | 24.34 | 24.43 | us | at most 30 | six blocks extracted, sequencer's gate netlist in Icarus | testmode | CI-14 |
+| test_release (own) | the sequencer's release after test_en rises, every corner | 589.75 | 589.75 | 589.75 | us | at least 580 | six blocks extracted, sequencer's gate netlist in Icarus | testmode | CI-14 |
+| tdac_powerup (own) | DAC injection within 1 % of its final value after test_en rises 10 us after a 1 us ramp, code 32, every corner | 322.0 | 420.3 | 504.4 | us | at most 570 | six blocks extracted | entry | CI-14 |
+| logic_gates_bench (own) | failed tests of the cocotb bench around the routed gate netlist | - | 0 | - | failures | 0 | gate netlist, Icarus | logic_gates | CI-14 |
+| powerup_zero (own) | time out is high at 0 mT once the supply is half up, 1 us and 100 us ramps, every corner | 0 | 0 | 0 | us | 0 | six blocks extracted | powerup | CI-14 |
+| powerup_zero_reversed (own, open) | as powerup_zero with the plate offset reversed | 0 | 44.99 | 54.99 | us | 0 | six blocks extracted | powerup | CI-14 |
 
 The trip ramps step 0.05 mT a period, so b_op and b_rp read up to 0.05 mT late and b_sum carries up
 to 0.05 mT of the ramp's step. In signoff/core.toml the drawn core must also have zero DRC errors in
@@ -509,7 +509,7 @@ figures (review case D2). doc/plots/core.png (under Plots) shows the drawing.
 The other five blocks are drawn the same way, one script each on the device functions of
 layout/devices.py, and checked in signoff/core.toml with zero DRC errors in both decks, an LVS
 match and their own rows on the extracted netlist. The table gives each block's size and its
-matching, and the rows below it give the figures of run CI-13 (extracted, typical / slow_cold /
+matching, and the rows below it give the figures of run CI-14 (extracted, typical / slow_cold /
 fast_hot).
 
 | block | size (um) | matching |
@@ -526,9 +526,11 @@ fast_hot).
 | preamp_cin_asym (fF, a less b at 100 kHz) | -10 .. 10 | -0.105 / -0.085 / -0.125 |
 | preamp_cin (fF) | <= 1000 | 887.8 / 853.2 / 955.1 |
 | latch_offset_drawn (mV at a - b, through 231 kOhm and 1 pF a side) | -0.35 .. 0.35 | 0.0104 / 0.0084 / 0.0094 |
+| latch_decision (ns, 0.1 mV, preamp, latch and state extracted) | <= 50 | 9.22 / 26.54 / 5.76 |
+| latch_decisions_right (wrong or lost decisions) | 0 | 0 / 0 / 0 |
 | state_out_edge (ns, into 1 pF) | <= 3 | 0.75 / 1.11 / 0.61 |
 | state_delay (ns) | <= 10 | 0.95 / 1.44 / 0.71 |
-| por_release_drawn (us after a 1 us ramp) | 2 .. 20 | 9.155 / 9.159 / 9.154 |
+| por_release_drawn (us after a 1 us ramp) | 2 .. 20 | 9.156 / 9.160 / 9.155 |
 | por_timer_drawn (us, ok to ready) | 2.5 .. 10 | 5.21 / 5.52 / 5.28 |
 | por_held_drawn, por_low_drawn | 1 | 1 / 1 / 1 |
 | tdac_chop (% of the dc injection, code 63) | <= 1 | 0.0002 / 0.0001 / 0.0001 |
@@ -545,11 +547,17 @@ Magic writes every finger and every unit as its own device. layout/reduce.py mer
 fingers of core, preamp and latch into one device with nf, and the DAC's units per bit into
 one device of m = mult = the unit count, as the schematic writes them. On the DAC bench at
 typical the merged netlist reads DNL 0.00027372 and INL 0.00022807 LSB against 0.00027372 and
-0.00022808 on Magic's own (sim, 34 against 138 CPU-s). The chain's DAC (tdac_chain.spice) also
-has every coupling between its own nets moved to ground at both ends, with the couplings to the
-four injection nodes kept, because the 1,353 inner couplings made the whole chain 1.6 times
-slower (design notes, entry 61). The DAC's own row runs on the full netlist. The plots of every
-drawn block are under Plots.
+0.00022808 on Magic's own (sim, 34 against 138 CPU-s).
+
+The whole chain runs the core's full extraction and, for the other five blocks, netlists in
+which every coupling capacitor is moved to ground at both ends and each net's capacitance to
+each rail is lumped into one capacitor (build/extracted/*_chain.spice, `make extract`); the
+DAC keeps its couplings to its four injection nodes. The couplings made every chain bench 40 %
+slower (design notes, entries 61 and 62). Each block's own rows above run on its full
+extraction. The chain therefore sees every net's capacitance but not the Miller share of the
+preamplifier's input capacitance (24 fF from a to bp) or the couplings inside the latch; the
+latch's offset and decision time are judged on the full netlist (latch_offset_drawn,
+latch_decision). The plots of every drawn block are under Plots.
 
 ### Testbenches
 
@@ -982,8 +990,9 @@ The test DAC and the demodulator have two more open items:
   at 2.0 mT, and the model takes k as measured with the preamplifier in place.
 
 One own row is open, powerup_zero_reversed. With the plate offset reversed and the supply and IREF
-ramped together over 100 us, out is set high at 0 mT and held: high for 45.0 / 35.0 / 55.0 us of
-the run at typical, slow_cold and fast_hot (run CI-12). The plate current follows IREF, which is
+ramped together over 100 us, out is set high at 0 mT and held: high for 45.0 us at typical and
+55.0 us at fast_hot (run CI-14, six blocks extracted; 35.0 us at slow_cold in run CI-12, 0 in
+CI-14). The plate current follows IREF, which is
 still rising when the power-on reset releases at about 1.44 V, so the amplified offset grows by
 about 10 mV between the clamp's sample and the decision and reads as a field. At -4.5 mT the next
 decision clears it (row powerup_slow), and with a 1 us ramp or the offset the other way the chain
@@ -1003,22 +1012,22 @@ LVS.
 
 ![Hysteresis at typical](plots/hysteresis.png)
 
-The output against the field over the up and down ramps at typical, bench trip, run CI-12.
+The output against the field over the up and down ramps at typical, bench trip, run CI-14.
 
 ![Operate and release points](plots/trip_points.png)
 
 B_OP and B_RP at the three corners and over temperature at typical, with the limits and the stretch
-band, bench trip, run CI-12.
+band, bench trip, run CI-14.
 
 ![Test DAC linearity](plots/dac_linearity.png)
 
 DNL and INL of the test DAC at typical against the end-point line, with the envelope of the mismatch
-samples, bench dac, run CI-12.
+samples, bench dac, run CI-14.
 
 ![Test-mode trip against magnetic trip](plots/test_trip.png)
 
 The test-mode trip against the magnetic operate point at the three corners, with the test_trip limit
-about identity, bench testmode with the sequencer's gate netlist, run CI-12.
+about identity, bench testmode with the sequencer's gate netlist, run CI-14.
 
 ![The drawn core](plots/core.png)
 

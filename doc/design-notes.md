@@ -516,7 +516,7 @@ Attempts are counted from the first whole run that missed the limit (the first `
 on the work tree, before commit 932c8bc; entry 18 is that run); three recorded attempts that
 fail put a row to the out-of-reach test. Figures are schematic, from run CI-4 (`bash .ci/run`
 on a clean clone of commit c0d8990) unless a row says otherwise; run CI-12 is the same on commit
-e491970.
+e491970, run CI-13 on commit 056e079 and run CI-14 on commit d6fb24c.
 
 | limit | figure | attempts | note |
 |---|---|---|---|
@@ -525,9 +525,9 @@ e491970.
 | ina budgets (linearity at 5 mV, bandwidth, noise, current at corners) | signoff/pending | 0 | block budgets, no locked row; their cost is in doc/datasheet.md, What is not met |
 | k >= 0.96 | 0.916-0.935 (scratch, commit c0d8990) | 0 | re-budgeted (entry 24), pending k_budget |
 | latch_offset_mismatch (0.7 mV sigma at slow_cold) | met: 0.591 mV (0.827 before), run CI-6 | 1 (entry 43) | closed |
-| CI within 150 CPU-minutes | met: 137.5 CPU-minutes, run CI-12 (126 and 142 in runs CI-10 and CI-11 of commits that did not land; 214 in run CI-9) | 4 (entry 46, reverted; entries 47, 49 and 54) | closed |
+| CI within 150 CPU-minutes | met: 114.7 CPU-minutes with six blocks drawn, run CI-14 (137.5 in run CI-12 with the core alone; 169 in run CI-13; 214 in run CI-9) | 6 (entry 46, reverted; entries 47, 49, 54, 62 and 63) | closed |
 | sequencer's gate netlist in the chain's testmode | met: test_trip -0.074 / -0.374 / +0.176 mT, run CI-12 | 2 (entry 45 as transistors; entry 51 in d_cosim) | closed |
-| powerup_zero_reversed (own row, 0 us high) | 45.0 / 35.0 / 55.0 us high on the 100 us ramp, run CI-12 | 0 (entry 52) | open, signoff/pending |
+| powerup_zero_reversed (own row, 0 us high) | 45.0 / 0 / 55.0 us high on the 100 us ramp, run CI-14 (45.0 / 35.0 / 55.0 in run CI-12) | 0 (entry 52) | open, signoff/pending |
 
 The amplifier's budget misses and what they cost the binding rows are given in doc/datasheet.md
 (What is not met).
