@@ -1,19 +1,9 @@
 import sys
 
-from devices import (TRACK_PITCH, join, label_track, mim, mos_row, nwell, rect, res_array,
-                     row_width, start, via3, write)
+from devices import (centred_row, extent, join, label_track, mim, mos_row, nwell, rect, res_array, row_width,
+                     start, via3, write)
 
 
-def extent(names):
-    return 0.385 + (len(names) - 1) * TRACK_PITCH + 0.3 if names else 0.7
-
-
-def centred_row(top, kind, w, l, pattern, nets, up, down, spans, **options):
-    """A row centred on the axis whose upper tracks end at top; returns its box and the next free top."""
-    width = row_width(pattern, l, options.get("sd", 0.29))
-    y0 = top - extent(up) - w
-    box, level = mos_row(-width / 2, y0, kind, w, l, pattern, nets, up, down, spans, **options)
-    return box, y0 - extent(down) - GAP
 
 
 GAP = 1.5

@@ -127,6 +127,20 @@ def strap_to_track(cx, y0, y1, net, level, side="up"):
     return key
 
 
+def extent(names):
+    """Height that the tracks of names take beside a row, from its diffusion edge."""
+    return 0.385 + (len(names) - 1) * TRACK_PITCH + 0.3 if names else 0.7
+
+
+def centred_row(top, kind, w, l, pattern, nets, up, down, spans, gap=1.5, **options):
+    """A mos_row centred on x = 0 whose upper tracks end at top; returns its box and the next
+    free top, gap below its lower tracks."""
+    width = row_width(pattern, l, options.get("sd", 0.29))
+    y0 = top - extent(up) - w
+    box, level = mos_row(-width / 2, y0, kind, w, l, pattern, nets, up, down, spans, **options)
+    return box, y0 - extent(down) - gap
+
+
 def row_width(pattern, l, sd=0.29):
     parts = pattern.split("|")
     return sum(len(part) * (l + sd) + sd for part in parts) + len(parts) * 1.21 + 0.41

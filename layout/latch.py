@@ -1,7 +1,7 @@
 import sys
 
-from devices import (TRACK_PITCH, join, label_track, mark, mim, mirror, mos_row, mos_strips, nwell, rect,
-                     row_width, start, swap_tracks, track, via3, write)
+from devices import (TRACK_PITCH, extent, join, label_track, mark, mim, mirror, mos_row, mos_strips, nwell,
+                     rect, row_width, start, swap_tracks, track, via3, write)
 
 GAP = 1.0
 NEUTRAL = (float("inf"), float("-inf"))
@@ -30,9 +30,6 @@ PAIR = "AABBBBAA"
 
 SWAP = {"a": "b", "xa": "xb", "oa": "ob", "rst_n": "set_n", "rn": "sn"}
 
-
-def extent(names):
-    return 0.385 + (len(names) - 1) * TRACK_PITCH + 0.3 if names else 0.7
 
 
 def spans(ends, shared=()):

@@ -1,6 +1,6 @@
 import sys
 
-from devices import TRACK_PITCH, join, label_track, mim, mixed_row, nwell, rect, start, via3, write
+from devices import extent, join, label_track, mim, mixed_row, nwell, rect, start, via3, write
 
 GAP = 1.5
 
@@ -17,9 +17,6 @@ TRUNKS = {"timer": 11.0, "vss": 23.5, "rstb": 28.0, "relb": 38.0,
 # each track reaches its trunk; vbias's reaches its label
 SPAN = {net: (x - 0.5, x + 0.5) for net, x in TRUNKS.items()} | {"vbias": (0.5, 1.5)}
 
-
-def extent(names):
-    return 0.385 + (len(names) - 1) * TRACK_PITCH + 0.3
 
 
 def nand_rows():

@@ -1,6 +1,6 @@
 import sys
 
-from devices import (TRACK_PITCH, join, label_track, mim, mos_row, nwell, rect, res_array, row_width, start,
+from devices import (TRACK_PITCH, centred_row, extent, join, label_track, mim, nwell, rect, res_array, start,
                      tap_column, via3, write)
 
 GAP = 1.5
@@ -22,16 +22,6 @@ LOADS = "LRRLRLLRLRRLRLLR"
 PAIR = "|".join(["X" + "".join(unit * 2 for unit in "ABBAABBAAB") + "X"] * 2)
 
 
-def extent(names):
-    return 0.385 + (len(names) - 1) * TRACK_PITCH + 0.3 if names else 0.7
-
-
-def centred_row(top, kind, w, l, pattern, nets, up, down, spans=WIDE, **options):
-    """A row centred on the axis whose upper tracks end at top; returns its box and the next free top."""
-    width = row_width(pattern, l, options.get("sd", 0.29))
-    y0 = top - extent(up) - w
-    box, level = mos_row(-width / 2, y0, kind, w, l, pattern, nets, up, down, spans, **options)
-    return box, y0 - extent(down) - GAP
 
 
 def load_ends(pattern):
@@ -73,9 +63,9 @@ def main(path):
     # between the rows
     upper = {"A": ("a", "bp", "tail", "up"), "B": ("b", "ap", "tail", "up"), "X": ("tail", "tail", "tail", "down")}
     lower = {"A": ("a", "bp", "tail", "down"), "B": ("b", "ap", "tail", "down"), "X": ("tail", "tail", "tail", "up")}
-    box1, top = centred_row(top, "p", 10, 1, PAIR, upper, ["a", "b"], ["ap", "bp", "tail"], first="DD",
+    box1, top = centred_row(top, "p", 10, 1, PAIR, upper, ["a", "b"], ["ap", "bp", "tail"], WIDE, first="DD",
                             taps="tail")
-    box2, top = centred_row(top, "p", 10, 1, PAIR[::-1], lower, ["bp", "ap", "tail"], ["b", "a"], first="DD",
+    box2, top = centred_row(top, "p", 10, 1, PAIR[::-1], lower, ["bp", "ap", "tail"], ["b", "a"], WIDE, first="DD",
                             taps="tail")
     nwell([box1, box2])
     top -= 1.0

@@ -1,6 +1,6 @@
 import sys
 
-from devices import TRACK_PITCH, join, label_track, mixed_row, nwell, start, write
+from devices import extent, join, label_track, mixed_row, nwell, start, write
 
 GAP = 1.5
 # short gates, their contacts a pitch apart
@@ -12,9 +12,6 @@ TRUNKS = {net: 1.0 + 1.2 * i for i, net in enumerate(
     ["vss", "qb", "q", "o1", "b1", "o2", "b2", "state", "stateb", "out", "outb", "vdd"])}
 SPAN = {net: (x - 0.5, x + 0.5) for net, x in TRUNKS.items()}
 
-
-def extent(names):
-    return 0.385 + (len(names) - 1) * TRACK_PITCH + 0.3
 
 
 def stack(rows):

@@ -164,10 +164,12 @@ Typ is the figure at typical with the nominal sample, and where a row runs sever
 it is the worst of them (bop_temperature gives -40 C). Min and Max are the lowest and highest figures
 over every corner, sample and condition that the row runs. A row that does not run at typical, or
 runs over mismatch samples only, gives its figure in the column of its limit, and "-" marks a cell
-that the row does not produce. In the source column, "schematic, core extracted" means every block
-from its hand-written schematic with junction areas and estimated wire loads, and the core from its
-extracted netlist. "extracted" is the core alone, and "model" is the Python model with parameters
-from block runs at the same corner and sample.
+that the row does not produce. In the source column, "six blocks extracted" means core, preamp,
+latch, state, por and tdac from their extracted netlists (the core with its couplings, the other
+five with their couplings moved to ground; see Layout) and bias_plate, bias_cgm, spin, inject and
+clkgen from their hand-written schematics with junction areas and estimated wire loads.
+"extracted" is the core alone with the extracted preamplifier as its load, and "model" is the
+Python model with parameters from block runs at the same corner and sample.
 
 | row | condition | min | typ | max | unit | limit | source | bench | run |
 |---|---|---|---|---|---|---|---|---|---|
