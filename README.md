@@ -77,7 +77,9 @@ capacitors; in the other five every coupling is moved to ground at both ends (th
 couplings to its injection nodes kept), and their own rows in signoff/core.toml run on the full
 netlists (doc/datasheet.md, Layout). bias_plate, bias_cgm, spin, inject and clkgen are
 schematics. testmode adds the sequencer's routed gate netlist in Icarus under d_cosim.
-"extracted" marks a block alone. Columns are the locked corners.
+"extracted" marks a block alone. Columns are the locked corners. Run CI-15, the same on commit
+6d2c348 (the block scripts' shared helpers moved into layout/devices.py, drawings unchanged),
+wrote the same values of every row in 929 s wall and 107.7 CPU-minutes.
 
 | row | source | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
