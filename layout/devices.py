@@ -104,14 +104,60 @@ def strap(x, y0, y1, via_at=None):
 
 # devices
 
-def tap_column(x, y0, y1, kind, net, level):
-    """Body tap the height of the row, strapped to the track of its net."""
+def tap_body(x, y0, y1, kind):
+    """Body tap from x, 0.41 um wide, contacted to metal1; returns its centre."""
     rect("tap", x, y0, x + 0.41, y1)
     rect("nsdm" if kind == "p" else "psdm", x - 0.125, y0 - 0.125, x + 0.535, y1 + 0.125)
     cx = x + 0.205
     rect("li", cx - 0.085, y0 + 0.04, cx + 0.085, y1 - 0.04)
     cuts("licon", cx - 0.085, y0 + 0.12, cx + 0.085, y1 - 0.12, 0.17, 0.17)
     cuts("mcon", cx - 0.085, y0 + 0.12, cx + 0.085, y1 - 0.12, 0.17, 0.19)
+    return cx
+
+
+def strip_body(cx, y0, y1, contacted=True):
+    """Source or drain strip on the diffusion y0..y1, to metal1 where contacted."""
+    rect("li", cx - 0.085, y0 + 0.02, cx + 0.085, y1 - 0.02)
+    cuts("licon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.17)
+    if contacted:
+        cuts("mcon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.19)
+
+
+def gate_body(gx0, l, pitch, y0, y1, side, draw=True):
+    """Gate finger over the diffusion y0..y1, contacted to a metal1 pad beyond the side edge.
+
+    Returns the gate's centre, the pad's contact span lo..hi and its cut span cx0..cx1; with draw
+    false only those."""
+    gx1 = gx0 + l
+    gc = (gx0 + gx1) / 2
+    sign = 1 if side == "up" else -1
+    edge = y1 if side == "up" else y0
+    far = y0 - 0.13 if side == "up" else y1 + 0.13
+    lo, hi = sorted((edge + sign * 0.3, edge + sign * 0.47))
+    if l >= 0.6:
+        cx0, cx1 = gx0 + 0.25, gx1 - 0.25
+    else:
+        cx0, cx1 = gc - 0.085, gc + 0.085
+    if not draw:
+        return gc, lo, hi, cx0, cx1
+    rect("poly", gx0, far, gx1, edge + sign * 0.2)
+    if l >= 0.6:
+        rect("poly", gx0, edge, gx1, edge + sign * 0.55)
+        rect("npc", cx0 - 0.1, edge + sign * 0.2, cx1 + 0.1, edge + sign * 0.57)
+    else:
+        # npc of neighbouring narrow gates must merge, so it is drawn a full pitch wide
+        rect("poly", cx0 - 0.08, edge + sign * 0.2, cx1 + 0.08, edge + sign * 0.55)
+        rect("npc", gc - pitch / 2, edge + sign * 0.2, gc + pitch / 2, edge + sign * 0.57)
+    cuts("licon", cx0, lo, cx1, hi, 0.17, 0.17)
+    rect("li", cx0 - 0.08, lo - 0.02, cx1 + 0.08, hi + 0.02)
+    cuts("mcon", cx0, lo, cx1, hi, 0.17, 0.19)
+    rect("met1", cx0 - 0.06, lo - 0.1, cx1 + 0.06, hi + 0.1)
+    return gc, lo, hi, cx0, cx1
+
+
+def tap_column(x, y0, y1, kind, net, level):
+    """Body tap the height of the row, strapped to the track of its net."""
+    cx = tap_body(x, y0, y1, kind)
     return cx, strap_to_track(cx, y0, y1, net, level)
 
 
@@ -148,34 +194,14 @@ def row_width(pattern, l, sd=0.29):
 
 def diffusion_strip(cx, y0, y1, net, level, side="up"):
     """Source or drain strip of a row, strapped to its net's track (on side where it has two)."""
-    rect("li", cx - 0.085, y0 + 0.02, cx + 0.085, y1 - 0.02)
-    cuts("licon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.17)
-    cuts("mcon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.19)
+    strip_body(cx, y0, y1)
     return strap_to_track(cx, y0, y1, net, level, side)
 
 
 def gate_contact(gx0, l, pitch, y0, y1, gate, side, level):
     """Gate finger over the diffusion y0..y1, contacted beyond the side edge and strapped to its track."""
-    gx1 = gx0 + l
-    gc = (gx0 + gx1) / 2
+    gc, lo, hi, _, _ = gate_body(gx0, l, pitch, y0, y1, side)
     sign = 1 if side == "up" else -1
-    edge = y1 if side == "up" else y0
-    far = y0 - 0.13 if side == "up" else y1 + 0.13
-    lo, hi = sorted((edge + sign * 0.3, edge + sign * 0.47))
-    rect("poly", gx0, far, gx1, edge + sign * 0.2)
-    if l >= 0.6:
-        cx0, cx1 = gx0 + 0.25, gx1 - 0.25
-        rect("poly", gx0, edge, gx1, edge + sign * 0.55)
-        rect("npc", cx0 - 0.1, edge + sign * 0.2, cx1 + 0.1, edge + sign * 0.57)
-    else:
-        # npc of neighbouring narrow gates must merge, so it is drawn a full pitch wide
-        cx0, cx1 = gc - 0.085, gc + 0.085
-        rect("poly", cx0 - 0.08, edge + sign * 0.2, cx1 + 0.08, edge + sign * 0.55)
-        rect("npc", gc - pitch / 2, edge + sign * 0.2, gc + pitch / 2, edge + sign * 0.57)
-    cuts("licon", cx0, lo, cx1, hi, 0.17, 0.17)
-    rect("li", cx0 - 0.08, lo - 0.02, cx1 + 0.08, hi + 0.02)
-    cuts("mcon", cx0, lo, cx1, hi, 0.17, 0.19)
-    rect("met1", cx0 - 0.06, lo - 0.1, cx1 + 0.06, hi + 0.1)
     ty = level[(side, gate)]
     if abs(ty - (lo + hi) / 2) < 0.01:
         via1(gc, ty)
@@ -446,11 +472,7 @@ def fingers(x0, y0, kind, segments, taps, sd=0.29, draw=True):
     def tap(x, height):
         y1 = y0 + height
         if draw:
-            rect("tap", x, y0, x + 0.41, y1)
-            rect("nsdm" if kind == "p" else "psdm", x - 0.125, y0 - 0.125, x + 0.535, y1 + 0.125)
-            rect("li", x + 0.12, y0 + 0.04, x + 0.29, y1 - 0.04)
-            cuts("licon", x + 0.12, y0 + 0.12, x + 0.29, y1 - 0.12, 0.17, 0.17)
-            cuts("mcon", x + 0.12, y0 + 0.12, x + 0.29, y1 - 0.12, 0.17, 0.19)
+            tap_body(x, y0, y1, kind)
         cx = x + 0.205
         pin(taps[0], cx, cx - 0.145, cx + 0.145, taps[1], y0 if taps[1] == "up" else y1, False)
 
@@ -466,37 +488,13 @@ def fingers(x0, y0, kind, segments, taps, sd=0.29, draw=True):
                 net, side = item
                 cx = cursor + sd / 2
                 if draw:
-                    rect("li", cx - 0.085, y0 + 0.02, cx + 0.085, y1 - 0.02)
-                    cuts("licon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.17)
-                    if side is not None:
-                        cuts("mcon", cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1, 0.17, 0.19)
+                    strip_body(cx, y0, y1, contacted=side is not None)
                 pin(net, cx, cx - 0.145, cx + 0.145, side, y0 if side == "up" else y1, False)
                 cursor += sd
                 continue
             net, l, side = item[:3]
             offset = item[3] if len(item) > 3 else 0.0
-            gx0, gx1 = cursor, cursor + l
-            gc = (gx0 + gx1) / 2
-            sign = 1 if side == "up" else -1
-            edge = y1 if side == "up" else y0
-            far = y0 - 0.13 if side == "up" else y1 + 0.13
-            lo, hi = sorted((edge + sign * 0.3, edge + sign * 0.47))
-            if l >= 0.6:
-                cx0, cx1 = gx0 + 0.25, gx1 - 0.25
-            else:
-                cx0, cx1 = gc - 0.085, gc + 0.085
-            if draw:
-                rect("poly", gx0, far, gx1, edge + sign * 0.2)
-                if l >= 0.6:
-                    rect("poly", gx0, edge, gx1, edge + sign * 0.55)
-                    rect("npc", cx0 - 0.1, edge + sign * 0.2, cx1 + 0.1, edge + sign * 0.57)
-                else:
-                    rect("poly", cx0 - 0.08, edge + sign * 0.2, cx1 + 0.08, edge + sign * 0.55)
-                    rect("npc", gc - (l + sd) / 2, edge + sign * 0.2, gc + (l + sd) / 2, edge + sign * 0.57)
-                cuts("licon", cx0, lo, cx1, hi, 0.17, 0.17)
-                rect("li", cx0 - 0.08, lo - 0.02, cx1 + 0.08, hi + 0.02)
-                cuts("mcon", cx0, lo, cx1, hi, 0.17, 0.19)
-                rect("met1", cx0 - 0.06, lo - 0.1, cx1 + 0.06, hi + 0.1)
+            gc, lo, hi, cx0, cx1 = gate_body(cursor, l, l + sd, y0, y1, side, draw)
             assert abs(offset) <= max(0.0, (cx1 - cx0) / 2 - 0.09), f"strap offset {offset} off the gate of {net}"
             pin(net, gc + offset, cx0 - 0.06, cx1 + 0.06, side, (lo + hi) / 2, True)
             cursor += l

@@ -1,15 +1,15 @@
 """Merge the parallel MOS fingers of Magic's extraction into one device with nf, as the
 schematic writes them, so the chain simulates 6 amplifier transistors instead of 92 fingers.
-Every other line (resistors, capacitors, wiring capacitance) is copied unchanged.
+Without --ground every other line (resistors, capacitors, wiring capacitance) is copied unchanged.
 
 With --units, parallel devices are written as one device of m = mult = their count instead,
 with one unit's w, l and junction areas, as the test DAC's schematic writes its unit arrays, so
 each bit keeps the mismatch draw of its units. A lone device is copied unchanged.
 
-With --ground KEEP (a comma list of nets), every coupling capacitor that touches none of KEEP
-is moved to ground at both ends, and each net's capacitance to each rail becomes one capacitor:
-the chain's netlist of the test DAC, whose 1,500 couplings between its own nets made the
-solver's matrix dense. Couplings to the nets in KEEP stay.
+With --ground KEEP (a comma list of nets, may be empty), every coupling capacitor that touches
+none of KEEP is moved to ground at both ends, and each net's capacitance to each rail becomes one
+capacitor: the chain's netlists of the blocks after the core, whose couplings made the solver's
+matrix dense. Couplings to the nets in KEEP stay.
 
 usage: python3 layout/reduce.py [--units] [--ground KEEP] EXTRACTED REDUCED
 """
