@@ -79,7 +79,10 @@ netlists (doc/datasheet.md, Layout). bias_plate, bias_cgm, spin, inject and clkg
 schematics. testmode adds the sequencer's routed gate netlist in Icarus under d_cosim.
 "extracted" marks a block alone. Columns are the locked corners. Run CI-15, the same on commit
 6d2c348 (the block scripts' shared helpers moved into layout/devices.py, drawings unchanged),
-wrote the same values of every row in 929 s wall and 107.7 CPU-minutes.
+wrote the same values of every row in 929 s wall and 107.7 CPU-minutes, and run CI-16 on commit
+5c3efe9 (the block scripts' shared rectangles in layout/devices.py, every drawing unchanged) wrote
+them again in 1155 s wall and 134.2 CPU-minutes. The three runs simulate the same netlists; their
+CPU ranges from 107.7 to 134.2 minutes on this machine.
 
 | row | source | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
